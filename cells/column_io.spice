@@ -1,0 +1,42 @@
+* column_io
+.subckt column_io bt bb din wen dlat dout vdd vss
+
+* write complement
+* din comes from a pin buffer and drives bt itself; this inverter drives bb
+xcn dn din vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xcp dn din vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
+
+* write pass devices
+* on from the start of the word line, so the latch fires on written data rather than fighting it
+* w=1.0 keeps the bit line's junction load near 0.5 fF; the latch's pmos completes a high level
+xwt bt wen din vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xwb bb wen dn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+
+* strobe complement
+xsn dlatn dlat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xsp dlatn dlat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+
+* read gate
+* clocked inverter: off while dlat is low, so a bit line idling at vblp draws no current
+xrp1 rp bt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xrp2 x dlatn rp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+xrn2 x dlat rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xrn1 rn bt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+
+* matching load on bb
+* the read gate's input devices, so bt and bb carry the same capacitance
+xln vss bb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 pd=0 as=0 ps=0
+xlp vdd bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0 pd=0 as=0 ps=0
+
+* output driver
+* drives 10 fF of pin load in about 0.1 ns at ss
+xon dout x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+xop dout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 pd=3.98 as=0.48 ps=3.98
+
+* keeper
+* clocked, off while dlat is high, so the read gate never fights it at a slow pfet corner
+xkp1 kp dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 pd=0.71 as=0.12 ps=1.42
+xkp2 x dlat kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.06 ps=0.71
+xkn2 x dlatn kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.06 ps=0.71
+xkn1 kn dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 pd=0.71 as=0.12 ps=1.42
+.ends

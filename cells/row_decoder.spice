@@ -1,0 +1,107 @@
+* row_decoder
+.subckt row_decoder a3 a2 a1 a0 wlen wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb vdd vss
+
+* address true and complement
+xan3 a3 a3n vdd vss rd_inv
+xan2 a2 a2n vdd vss rd_inv
+xan1 a1 a1n vdd vss rd_inv
+xan0 a0 a0n vdd vss rd_inv
+xap3 a3n a3p vdd vss rd_inv
+xap2 a2n a2p vdd vss rd_inv
+xap1 a1n a1p vdd vss rd_inv
+xap0 a0n a0p vdd vss rd_inv
+
+* predecode of a2..a0
+xpn0 a2n a1n a0n p0n vdd vss rd_nand3
+xpi0 p0n p0 vdd vss rd_inv
+xpn1 a2n a1n a0p p1n vdd vss rd_nand3
+xpi1 p1n p1 vdd vss rd_inv
+xpn2 a2n a1p a0n p2n vdd vss rd_nand3
+xpi2 p2n p2 vdd vss rd_inv
+xpn3 a2n a1p a0p p3n vdd vss rd_nand3
+xpi3 p3n p3 vdd vss rd_inv
+xpn4 a2p a1n a0n p4n vdd vss rd_nand3
+xpi4 p4n p4 vdd vss rd_inv
+xpn5 a2p a1n a0p p5n vdd vss rd_nand3
+xpi5 p5n p5 vdd vss rd_inv
+xpn6 a2p a1p a0n p6n vdd vss rd_nand3
+xpi6 p6n p6 vdd vss rd_inv
+xpn7 a2p a1p a0p p7n vdd vss rd_nand3
+xpi7 p7n p7 vdd vss rd_inv
+
+* mat select gated by wlen
+* a3 low picks the top mat
+xmtn a3n wlen mtn vdd vss rd_nand2
+xmti mtn mt vdd vss rd_inv
+xmbn a3p wlen mbn vdd vss rd_nand2
+xmbi mbn mb vdd vss rd_inv
+
+* word-line drivers
+xtn7 p7 mt wtn7 vdd vss rd_nand2
+xtd7 wtn7 wlt7 vdd vss rd_driver
+xtn6 p6 mt wtn6 vdd vss rd_nand2
+xtd6 wtn6 wlt6 vdd vss rd_driver
+xtn5 p5 mt wtn5 vdd vss rd_nand2
+xtd5 wtn5 wlt5 vdd vss rd_driver
+xtn4 p4 mt wtn4 vdd vss rd_nand2
+xtd4 wtn4 wlt4 vdd vss rd_driver
+xtn3 p3 mt wtn3 vdd vss rd_nand2
+xtd3 wtn3 wlt3 vdd vss rd_driver
+xtn2 p2 mt wtn2 vdd vss rd_nand2
+xtd2 wtn2 wlt2 vdd vss rd_driver
+xtn1 p1 mt wtn1 vdd vss rd_nand2
+xtd1 wtn1 wlt1 vdd vss rd_driver
+xtn0 p0 mt wtn0 vdd vss rd_nand2
+xtd0 wtn0 wlt0 vdd vss rd_driver
+xbn7 p7 mb wbn7 vdd vss rd_nand2
+xbd7 wbn7 wlb7 vdd vss rd_driver
+xbn6 p6 mb wbn6 vdd vss rd_nand2
+xbd6 wbn6 wlb6 vdd vss rd_driver
+xbn5 p5 mb wbn5 vdd vss rd_nand2
+xbd5 wbn5 wlb5 vdd vss rd_driver
+xbn4 p4 mb wbn4 vdd vss rd_nand2
+xbd4 wbn4 wlb4 vdd vss rd_driver
+xbn3 p3 mb wbn3 vdd vss rd_nand2
+xbd3 wbn3 wlb3 vdd vss rd_driver
+xbn2 p2 mb wbn2 vdd vss rd_nand2
+xbd2 wbn2 wlb2 vdd vss rd_driver
+xbn1 p1 mb wbn1 vdd vss rd_nand2
+xbd1 wbn1 wlb1 vdd vss rd_driver
+xbn0 p0 mb wbn0 vdd vss rd_nand2
+xbd0 wbn0 wlb0 vdd vss rd_driver
+
+* dummy word lines
+* the mat not addressed fires its dummy row; a nand with one input tied high keeps the stage count of a word line
+xdtn mb vdd dtn vdd vss rd_nand2
+xdtd dtn dwlt vdd vss rd_driver
+xdbn mt vdd dbn vdd vss rd_nand2
+xdbd dbn dwlb vdd vss rd_driver
+.ends
+
+.subckt rd_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+.ends
+
+.subckt rd_nand2 a b y vdd vss
+* series nfets at twice the width for an inverter's pull-down
+xn1 y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+.ends
+
+.subckt rd_nand3 a b c y vdd vss
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 pd=3.1 as=0.18 ps=0.71
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.18 ps=0.71
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.37 ps=3.1
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+.ends
+
+.subckt rd_driver a y vdd vss
+* word line: 16 access gates and 4 fF of wire, about 40 fF; rises in about 0.15 ns at tt
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 pd=3.58 as=0.44 ps=3.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 pd=6.58 as=0.87 ps=6.58
+.ends

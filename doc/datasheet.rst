@@ -1,0 +1,114 @@
+fringe-shield datasheet
+=======================
+
+fringe-shield is a 256-bit embedded DRAM macro (16 words of 16 bits) on SKY130 for an
+accelerator's scratchpad. Every figure below names the run that made it and whether it comes
+from the schematic, an extracted layout or the model. The mat is not drawn yet, so every
+figure here is from the schematic with estimated wire loads.
+
+Design
+------
+
+Each cell is an ``nfet_01v8`` access device (W 0.42 um, L 0.5 um) and an ``nfet_01v8`` gate
+used as storage capacitor (W 2 um, L 1.5 um, plate at VDD, 28 to 33 fF between 0 and 0.8 V at
+1.8 V). Two mats of 8 rows on either side of the sense row form open bit lines. A grounded
+metal-1 shield runs between every pair of adjacent bit lines and is strapped to VSS at both
+ends of the mat. Each mat carries a dummy row whose storage nodes are reset to VBLP while the
+bit lines precharge, so that the mat not read gives the reference line the same word-line
+feedthrough and load.
+
+A read is destructive. Charge sharing sets the signal, ΔV = (Vs - Vblp)/(1 + Cb/Cs). The
+cross-coupled latch on each column senses with its ``pfet_01v8_lvt`` pair first, then its
+``nfet_01v8`` pair, and restores the row. The sequencer registers every command on the rising
+edge of CLK and toggles ``go`` once per operation; a self-timed timer started by each edge of
+``go`` runs precharge release, word line, the two sense phases, the output strobe or the write
+enables, and precharge again.
+
+Changes from the published cell
+-------------------------------
+
+The shield technique is taken from *Effect of Shield Line on Noise Margin and Refresh Time of
+Planar DRAM Cell for Embedded Application* (sections II and III). That cell was built on a
+0.25 um, 2.5 V logic process. fringe-shield differs as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - item
+     - published cell
+     - fringe-shield, and why
+   * - supply
+     - 2.5 V, word line at the supply
+     - 1.62 to 1.98 V, word line at VDD with no boost, because the kit offers no second supply
+       for a boosted word line. A written 1 therefore sits a threshold below VDD (0.89 V at
+       ff, 85 C, 1.62 V in the retention run, schematic).
+   * - bit-line precharge
+     - half the supply
+     - a fixed 0.45 V, near half the written 1, so the latch must sense PMOS first with
+       low-threshold devices (1.17 V of gate drive at 1.62 V).
+   * - access device
+     - L 0.31 um, threshold raised to 1.1 V by implant
+     - L 0.5 um with the kit's standard threshold: no cell implant is available, so length
+       sets leakage and matching.
+   * - storage node
+     - lightly doped, no silicide, Hi-C implant under the plate
+     - the kit's ordinary diffusion and gate; junction areas are given on every device so that
+       the models' junction leakage counts.
+   * - storage capacitance
+     - 10 fF, bit line 40.5 fF with shield (Table 1)
+     - 28 to 33 fF against about 27 fF of bit line, the latch's large matched pair included.
+   * - shields
+     - ground line between bit lines; Cc 0.25 fF against 5.98 fF without (Table 1)
+     - metal-1 ground lines at the kit's ordinary spacing; estimated residual coupling 0.03 fF
+       per neighbour pair (0.15 % of Cb) until the mat is drawn and extracted.
+   * - bump test
+     - written at 2.2 V, read at 2.8 and 3.0 V (Table 2)
+     - written at 1.62 V, read at 1.98 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V; the cell plate is VDD
+   * - VBLP
+     - supply
+     - bit-line precharge, 0.45 V at every supply and temperature
+   * - CLK
+     - in
+     - the rising edge samples the command; one operation per cycle
+   * - CS, WE
+     - in
+     - CS high and WE low reads; CS and WE high write
+   * - REF
+     - in
+     - refresh request, served in a cycle with CS low; requests met with CS high are counted
+       and served one in each later cycle with CS low
+   * - A[3:0]
+     - in
+     - word address; A[3] selects the bottom mat
+   * - DIN[15:0], BE[1:0]
+     - in
+     - write data and byte enables; a byte not enabled is restored as read
+   * - DOUT[15:0]
+     - out
+     - read data, held until the next read
+   * - RST_N
+     - in
+     - clears the sequencer, the refresh row counter and the owed count
+
+Refresh
+-------
+
+Every row must be refreshed within the 20 us retention of the specification. Sending one REF
+every 625 ns refreshes all 16 rows in 10 us. The sequencer counts up to 31 owed requests, so
+the count never limits a burst; retention does. CS may therefore stay high for at most 9.8 us
+at a time (10 us, less the 16 cycles that the owed refreshes take afterwards), and idle cycles
+must follow at once.

@@ -1,0 +1,161 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import stimulus  # noqa: E402
+from stimulus import idle, read, write  # noqa: E402
+
+
+def sources(text):
+    """{pin: [(ns, volts)]} of the PWL sources, {vdd} read as 1, and the CLK pulse's words."""
+    joined = re.sub(r"\n\+ ?", " ", text)
+    waves = {}
+    for name, body in re.findall(r"(?m)^v(\w+) \w+ 0 pwl\(([^)]*)\)", joined):
+        words = body.replace("{vdd}", "1").split()
+        waves[name] = [(float(time.rstrip("n")), float(value)) for time, value in zip(words[::2], words[1::2])]
+    pulse = re.search(r"(?m)^vclk clk_source 0 pulse\(([^)]*)\)", joined)[1].split()
+    return waves, pulse
+
+
+@pytest.fixture(params=[10.0, 8.0])
+def generated(request, tmp_path):
+    stimulus.main(["--out", str(tmp_path), "--period-ns", str(request.param)])
+    return request.param, tmp_path
+
+
+def test_every_edge_is_50_ps(generated):
+    period, folder = generated
+    waves, pulse = sources((folder / "function.inc").read_text())
+    assert pulse[3:5] == ["0.05n", "0.05n"]
+    ramps = [later[0] - earlier[0] for wave in waves.values() for earlier, later in zip(wave, wave[1:]) if later[1] != earlier[1]]
+    assert ramps and all(ramp == pytest.approx(0.05) for ramp in ramps)
+
+
+def test_pins_change_at_the_falling_edge(generated):
+    period, folder = generated
+    waves, pulse = sources((folder / "function.inc").read_text())
+    delay, rise, width = (float(word.rstrip("n")) for word in (pulse[2], pulse[3], pulse[5]))
+    assert float(pulse[6].rstrip("n")) == pytest.approx(period)
+    first_fall = delay + rise + width
+    starts = [earlier[0] for wave in waves.values() for earlier, later in zip(wave, wave[1:]) if later[1] != earlier[1]]
+    for start in starts:
+        cycles = (start - first_fall) / period
+        assert cycles == pytest.approx(round(cycles)) and cycles >= 0
+        assert (start + period / 2 - delay) % period == pytest.approx(0, abs=1e-9)
+
+
+def test_checkerboard_words():
+    assert [stimulus.checkerboard(row) for row in (0, 1, 7, 8, 9, 15)] == [0x5555, 0xAAAA, 0xAAAA, 0xAAAA, 0x5555, 0x5555]
+    for row in range(16):
+        physical = stimulus.checkerboard(row) ^ (0xFFFF if row >= 8 else 0)
+        assert all((physical >> bit & 1) == ((bit + row) % 2 == 0) for bit in range(16))
+
+
+def test_function_order_alternates_mats():
+    rows = [cycle.row for cycle in stimulus.cycles(stimulus.function_sequence())[1:17]]
+    assert rows == [0, 8, 1, 9, 2, 10, 3, 11, 4, 12, 5, 13, 6, 14, 7, 15]
+    reads = [cycle for cycle in stimulus.cycles(stimulus.function_sequence()) if cycle.kind == "read"][:16]
+    assert [cycle.row >= 8 for cycle in reads] == [True, False] * 8
+    assert sorted(cycle.row for cycle in reads) == list(range(16))
+
+
+@pytest.mark.parametrize("be, word", [(0b01, 0x12CD), (0b10, 0xAB34)])
+def test_byte_enable_changes_only_its_byte(be, word):
+    cycle_list = stimulus.cycles([write(5, 0x1234), write(5, 0xABCD, be=be), read(5)])
+    assert cycle_list[3].kind == "read" and cycle_list[3].word == word
+    assert (cycle_list[2].levels["be1"], cycle_list[2].levels["be0"]) == (be >> 1, be & 1)
+
+
+def test_byte_write_in_the_function_expect(tmp_path):
+    stimulus.main(["--out", str(tmp_path), "function"])
+    rows = [line.split() for line in (tmp_path / "function.expect").read_text().splitlines()[4:]]
+    written = [index for index, row in enumerate(rows) if row[1] == "write" and row[2] == "5"]
+    before, after = int(rows[written[0]][3], 16), int(rows[written[1]][3], 16)
+    assert after >> 8 == before >> 8 and after & 0xFF != before & 0xFF
+    assert rows[written[1] + 1][1:] == ["read", "5", f"{after:04x}"]
+
+
+def test_pin_levels_follow_the_operation():
+    cycle_list = stimulus.cycles([write(0b1010, 0x8001), read(0b1010)])
+    levels = cycle_list[1].levels
+    assert [levels[f"a{bit}"] for bit in (3, 2, 1, 0)] == [1, 0, 1, 0]
+    assert levels["din15"] == 1 and levels["din0"] == 1 and levels["din14"] == 0
+    assert (levels["cs"], levels["we"], cycle_list[2].levels["we"]) == (1, 1, 0)
+    assert cycle_list[0].levels["rst_n"] == 0 and levels["rst_n"] == 1
+
+
+def test_owed_refresh_is_served_at_the_next_idle_cycle():
+    operations = [write(0, 0), read(0, ref=True), write(1, 0, ref=True), idle(ref=True), idle(), idle(), idle()]
+    cycle_list = stimulus.cycles(operations)
+    assert [cycle.kind for cycle in cycle_list] == ["reset", "write", "read", "write", "refresh", "refresh", "refresh", "idle", "idle"]
+    assert [cycle.row for cycle in cycle_list if cycle.kind == "refresh"] == [0, 1, 2]
+
+
+def test_read_of_an_unwritten_word_is_refused():
+    with pytest.raises(ValueError, match="row 4"):
+        stimulus.cycles([write(4, 0x00FF, be=0b01), read(4)])
+
+
+def test_committed_files_are_current(tmp_path):
+    stimulus.main(["--out", str(tmp_path)])
+    for path in sorted(tmp_path.iterdir()):
+        committed = ROOT / "benches/stim" / path.name
+        assert committed.read_text() == path.read_text(), f"{committed} is stale: run scripts/stimulus.py"
+        assert committed.read_text()[1:].startswith(" generated by scripts/stimulus.py")
+
+
+def test_energy_refreshes_the_inverse_then_the_checkerboard_row():
+    cycle_list = stimulus.cycles(stimulus.energy_sequence())
+    written = {cycle.row: cycle.word for cycle in cycle_list if cycle.kind == "write"}
+    refreshed = [cycle.row for cycle in cycle_list if cycle.kind == "refresh"]
+    assert refreshed == [0, 1] and all(row < 8 for row in written)
+    assert written[1] == stimulus.checkerboard(1) and written[0] == written[1] ^ 0xFFFF
+    reads = [cycle for cycle in cycle_list if cycle.kind == "read"]
+    assert [cycle.row for cycle in reads] == [0, 1] and reads[0].word ^ reads[1].word == 0xFFFF
+    assert cycle_list.index(reads[1]) == cycle_list.index(reads[0]) + 3
+
+
+def column(word, bit):
+    return word >> bit & 1
+
+
+def test_victim_pattern():
+    words = [stimulus.victim_one(row) for row in range(4)]
+    assert [column(word, 7) for word in words] == [1, 0, 1, 0]
+    assert all(column(word, 6) != column(word, 7) and column(word, 8) != column(word, 7) for word in words)
+    with pytest.raises(ValueError, match="top mat"):
+        stimulus.victim_one(8)
+
+
+# the margin, noise and bump decks name these cycles in their hold sources and measures
+@pytest.mark.parametrize("name, first, rows, written", [("margin", 3, [1, 0, 1, 0, 1], [0, 1]),
+                                                        ("noise", 3, [0, 1, None, None, 2, 3], [0, 1, 2, 3]),
+                                                        ("bump", 107, [0, 1, 2, 3], [0, 1, 2, 3])])
+def test_victim_reads_and_their_cycles(name, first, rows, written):
+    cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
+    reads = [(index, cycle.row) for index, cycle in enumerate(cycle_list) if cycle.kind == "read"]
+    assert reads == [(first + offset, row) for offset, row in enumerate(rows) if row is not None]
+    assert sorted({cycle.row for cycle in cycle_list if cycle.kind == "write"}) == written
+
+
+@pytest.mark.parametrize("name", ["margin", "noise", "bump"])
+def test_every_victim_read_follows_the_opposite_data(name):
+    active = [cycle for cycle in stimulus.cycles(stimulus.SEQUENCES[name]()) if cycle.kind in ("read", "write")]
+    for before, after in zip(active, active[1:]):
+        if after.kind == "read":
+            assert before.row < 8 and after.row < 8
+            assert column(before.word, 7) != column(after.word, 7)
+
+
+def test_bump_idles_through_the_ramp():
+    cycle_list = stimulus.cycles(stimulus.bump_sequence())
+    last_write = max(index for index, cycle in enumerate(cycle_list) if cycle.kind == "write")
+    first_read = min(index for index, cycle in enumerate(cycle_list) if cycle.kind == "read")
+    # the ramp runs from the start of the cycle after the last write for 1 us, 10 ns cycles
+    assert (first_read - last_write - 2) * 10 >= 1000
+    assert all(cycle.kind == "idle" for cycle in cycle_list[last_write + 1:first_read])
