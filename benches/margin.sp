@@ -110,6 +110,15 @@ let signal1_mv = 1000 * split_1
 let signal0_mv = -1000 * split_0
 let noise1_mv = 1000 * (split_1off - low_1off)
 let noise0_mv = 1000 * (high_0off - split_0off)
+
+* the window's extreme is taken at time points from the next one on, so a differential still moving
+* with the data leaves it past the interpolated start: that is no noise
+if noise1_mv < 0
+  let noise1_mv = 0
+end
+if noise0_mv < 0
+  let noise0_mv = 0
+end
 let margin_mv = signal1_mv - noise1_mv
 if signal0_mv - noise0_mv < margin_mv
   let margin_mv = signal0_mv - noise0_mv

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the
-plan, and again later from the plan and the specification alone. Each finding below is a case
-that failed on paper, with the fix that the design carries and the test or run that covers it.
-A finding marked *open* is listed in ``signoff/pending``.
+Before design work the architecture was checked against concrete cases, worked step by step
+from the requirements and the architecture alone, and it was checked again later in the same
+way. Each finding below is a case that failed on paper, with the fix that the design carries
+and the test or run that covers it. A finding marked *open* is listed in ``signoff/pending``.
 
-First review
-------------
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +76,8 @@ First review
        ``scripts/liberty_delay.py``).
      - ``access`` row at ss_cold.
 
-Second review
--------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1

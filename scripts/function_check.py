@@ -86,6 +86,20 @@ def read_record(path):
     return record
 
 
+def supply(given):
+    """The corner's supply, V: SIGNOFF_VDD, else the value given on the command line."""
+    text = os.environ.get("SIGNOFF_VDD") or given
+    if text is None:
+        raise CheckError("no supply: set SIGNOFF_VDD or give --vdd")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise CheckError(f"supply '{text}' is not a number") from None
+    if vdd <= 0:
+        raise CheckError(f"supply {vdd} V is not positive")
+    return vdd
+
+
 def value_at(times, values, time):
     index = bisect.bisect_right(times, time)
     if index == 0 or index == len(times):
@@ -149,15 +163,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply, V, when SIGNOFF_VDD is not set")
     options = parser.parse_args(argv)
     try:
-        text = os.environ.get("SIGNOFF_VDD") or options.vdd
-        if text is None:
-            raise CheckError("no supply: set SIGNOFF_VDD or give --vdd")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise CheckError(f"supply '{text}' is not a number") from None
-        if vdd <= 0:
-            raise CheckError(f"supply {vdd} V is not positive")
+        vdd = supply(options.vdd)
         period, cycles = read_expect(options.expect)
         errors, messages = check(read_record(options.record), period, cycles, vdd)
     except CheckError as error:

@@ -2,14 +2,12 @@
 """Coupled noise on the victim's differential: an aggressed read less a reference read, aligned by word-line rise."""
 
 import argparse
-import bisect
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from function_check import CheckError, read_record  # noqa: E402
+from function_check import CheckError, read_record, supply, value_at  # noqa: E402
 
 
 def crossings(times, values, threshold, rising):
@@ -31,14 +29,6 @@ def pulse(times, values, threshold, name):
     if not falls:
         raise CheckError(f"{name} rises at {rises[-1] * 1e9:.3f} ns and does not fall before the record ends")
     return rises[-1], falls[0]
-
-
-def value_at(times, values, time):
-    index = bisect.bisect_right(times, time)
-    if index == 0 or index == len(times):
-        raise CheckError(f"the record has no point around {time * 1e9:.3f} ns")
-    earlier, later = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (time - earlier) / (later - earlier)
 
 
 def noise(record, reference, aggressed, positive, negative, vdd):
@@ -69,15 +59,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply, V, when SIGNOFF_VDD is not set")
     options = parser.parse_args(argv)
     try:
-        text = os.environ.get("SIGNOFF_VDD") or options.vdd
-        if text is None:
-            raise CheckError("no supply: set SIGNOFF_VDD or give --vdd")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise CheckError(f"supply '{text}' is not a number") from None
-        if vdd <= 0:
-            raise CheckError(f"supply {vdd} V is not positive")
+        vdd = supply(options.vdd)
         record = read_record(options.record)
         figures = {name: 1000 * noise(record, reference.lower(), aggressed.lower(), options.positive.lower(),
                                       options.negative.lower(), vdd)

@@ -210,16 +210,20 @@ def include_text(name, cycle_list, period_ns):
              f"rclk clk_source clk {SOURCE_OHMS}",
              f"cclk clk 0 {PIN_LOAD}"]
     for pin in COMMAND_PINS:
-        points = pwl_points([cycle.levels[pin] for cycle in cycle_list], period_ns)
-        words = [f"{nanoseconds(time)} {level(bit)}" for time, bit in points]
-        text = f"v{pin} {pin}_source 0 pwl("
-        for word in words:
-            if len(text) + len(word) > 96:
-                lines.append(text.rstrip())
-                text = "+ "
-            text += word + " "
-        lines += [text.rstrip() + ")", f"r{pin} {pin}_source {pin} {SOURCE_OHMS}", f"c{pin} {pin} 0 {PIN_LOAD}"]
+        lines += source_lines(pin, pwl_points([cycle.levels[pin] for cycle in cycle_list], period_ns))
+        lines.append(f"c{pin} {pin} 0 {PIN_LOAD}")
     return "\n".join(lines) + "\n"
+
+
+def source_lines(pin, points):
+    """A PWL source through the source resistance onto the pin, folded into SPICE continuation lines."""
+    lines, text = [], f"v{pin} {pin}_source 0 pwl("
+    for word in (f"{nanoseconds(time)} {level(bit)}" for time, bit in points):
+        if len(text) + len(word) > 96:
+            lines.append(text.rstrip())
+            text = "+ "
+        text += word + " "
+    return lines + [text.rstrip() + ")", f"r{pin} {pin}_source {pin} {SOURCE_OHMS}"]
 
 
 def expect_text(name, cycle_list, period_ns):
