@@ -112,3 +112,37 @@ every 625 ns refreshes all 16 rows in 10 us. The sequencer counts up to 31 owed 
 the count never limits a burst; retention does. CS may therefore stay high for at most 9.8 us
 at a time (10 us, less the 16 cycles that the owed refreshes take afterwards), and idle cycles
 must follow at once.
+
+Stored levels
+-------------
+
+The levels a read finds on the storage node of the critical cell, from the margin and bump
+benches of this revision's ``signoff run`` (schematic). A written 1 sits a threshold below
+VDD because the word line is not boosted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - stored 1
+     - stored 0
+   * - ss, 1.62 V, -40 C, 40 mismatch draws
+     - 714 to 780 mV
+     - about -35 mV
+   * - ss, 1.62 V, 85 C, 40 mismatch draws
+     - 767 to 834 mV
+     - about -35 mV
+   * - tt, written at 1.62 V, read at 1.98 V (bump)
+     - 1104 mV
+     - 242 mV
+
+The bump-up case lifts a stored 0 by about 0.28 V through the plate (77 % of the 0.36 V step),
+so its signal falls to about 100 mV against VBLP; the bump row still meets 30 mV with 92 mV at
+its worst corner.
+
+Performance
+-----------
+
+The specification's rows, their figures and the runs that made them are in the table of the
+README. Energy per row cycle misses its limit in this revision and stands in
+``signoff/pending``.

@@ -33,7 +33,35 @@ sequencer, co-simulated with ngspice through d_cosim, runs reads, writes and ref
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (the mat is not drawn yet),
+from the `signoff run signoff/fringe_shield.toml` of this revision unless a `signoff sim` run is
+named. Worst is the worst over the row's corners, temperatures and mismatch draws.
+
+| row | limit | worst | at | typical (tt) | status |
+|---|---|---|---|---|---|
+| sense margin, both data | ≥ 30 mV | 103.2 mV | ss, 1.62 V, −40 °C, 40 draws (and 85 °C: 117.9 mV) | 212.0 mV (`signoff sim`, nominal) | met |
+| sense amplifier offset sigma | ≤ 8 mV | 5.09 mV | ss, 1.62 V, −40 °C, 100 draws (85 °C: 4.16 mV) | 4.30 mV (`signoff sim`, 100 draws, −40 °C) | met |
+| neighbour-coupled noise | ≤ 10 mV | 4.06 mV | sf, 1.62 V, −40 °C | 3.92 mV | met |
+| read access, clock to data | ≤ 5 ns | 4.13 ns | ss, 1.62 V, −40 °C | 3.03 ns (`signoff sim`) | met |
+| retention of a stored 1, bit line at 0 V | ≥ 20 us | 2189 us | ff, 85 °C, 1.62 V (1.98 V: 4004 us) | see the stretch row | met |
+| bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 91.8 mV | sf | 94.1 mV | met |
+| energy of a row cycle | ≤ 3 pJ | 5.58 pJ | tt | 5.58 pJ | **missed** (pending) |
+| function at typical | 0 errors | 0 | tt | 0 | met |
+| function at every corner | 0 errors | 0 | tt, ss_cold, ff_hot, sf, fs | 0 | met |
+| model against transistors | ≤ 10 mV | – | – | – | not built (pending) |
+| sequencer bench, reset test | 0 | – | – | – | not built (pending) |
+| sequencer slack, routing | ≥ 0 ns, 0 | – | – | – | not built (pending) |
+| stretch: retention at tt, 70 °C | ≥ 1 ms | 10.44 ms | tt, 70 °C | 10.44 ms | met |
+| stretch: model Monte Carlo at 1.5 V | 0 failures | – | – | – | not built (pending) |
+| project: read_ok in every margin draw | 1 | 1 | all 80 draws | 1 | met |
+| project: mean offset | within ±2 mV | 0.31 mV | ss, 1.62 V, 85 °C (−40 °C: 0.30 mV) | 0.28 mV (`signoff sim`, 100 draws) | met |
+| project: coupling Cc/Cb on the drawn mat | ≤ 0.3 % | – | – | – | not drawn (pending) |
+
+The margin deducts the largest change of the victim's differential against its data while its
+neighbours sense, taken from a later read of the same draw with the victim's latch held off.
+In every draw that change was zero: charge sharing that goes on after `saep_n` falls lifts
+the differential faster than the estimated 0.03 fF of neighbour coupling pulls it back. The
+noise row measures that coupling on its own, against a read whose neighbours also stay off.
 
 ## Sign-off
 
@@ -48,7 +76,9 @@ Set up and run the checks that CI runs:
     make test
 
 `make test` builds the sequencer and the generated netlists and stimuli, runs the pytest
-cases, then `signoff run` on every configuration in `signoff/`.
+cases, then `signoff run` on every configuration in `signoff/`. The whole run takes about 55
+minutes on 8 cores (about 430 CPU-minutes, half of them the co-simulated function bench at five
+corners and the 80 margin draws), longer than the 30 minutes aimed at.
 
 ## Commands
 
