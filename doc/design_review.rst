@@ -54,7 +54,8 @@ First round
      - serious
      - The row counts one activate, restore and precharge cycle with the pin buffers; DOUT's
        external load is printed beside it.
-     - ``energy`` row.
+     - ``energy`` row: 5.58 pJ at tt, *open* (the restore of the PMOS-first latch, see
+       ``doc/failures.rst``).
    * - R6
      - Noise sampled at ``saep_n`` missed the aggressors' swing while the victim still senses.
      - moderate

@@ -47,11 +47,20 @@ Late precharge at ss, -40 C
    4.7 ns, the latch lets go at 5.0 ns and ``pre`` is back by 5.2 ns after ``go``.
 
 Refresh energy over the limit
-   The energy bench gives 5.38 pJ at tt against the specification's 3 pJ (schematic, before
-   the timer change above). The sense amplifiers take 3.3 pJ and the control 1.9 pJ. Cause:
+   The energy bench gives 5.58 pJ at tt against the specification's 3 pJ (schematic, the
+   ``signoff run`` of this revision; 5.38 pJ before the timer change above). In a copy of the
+   energy deck with a supply for each block, before that change, the sense amplifiers took
+   3.3 pJ and the control 1.9 pJ. Cause:
    in the PMOS phase both bit lines of every column rise from 0.45 V before the latch decides,
    and the losing line is then discharged by the NMOS pair; the large matched pair and its
    enable lines add to it. Not fixed; the row is pending.
+
+Static current into VBLP
+   After the first access, about 3.5 uA flows from VDD through the sense amplifiers into
+   VBLP at rest (energy bench at tt, before the timer change). The likely cause, not proven,
+   is the latch's common PMOS source node, left near VDD when ``saep_n`` rises, bleeding
+   through the low-threshold pair into the precharged bit lines. It costs about 0.06 pJ a
+   cycle. Not fixed.
 
 Logic
 -----
