@@ -76,9 +76,10 @@ Set up and run the checks that CI runs:
     make test
 
 `make test` builds the sequencer and the generated netlists and stimuli, runs the pytest
-cases, then `signoff run` on every configuration in `signoff/`. The whole run takes about 55
-minutes on 8 cores (about 430 CPU-minutes, half of them the co-simulated function bench at five
-corners and the 80 margin draws), longer than the 30 minutes aimed at.
+cases, then `signoff run` on every configuration in `signoff/`. A whole `.ci/run` took 71 minutes on 8
+cores in a fresh clone (about 430 CPU-minutes; the co-simulated function bench at five corners
+takes about 42 CPU-minutes a corner, and the 80 margin draws about 2 minutes each), longer than
+the 30 minutes aimed at.
 
 ## Commands
 
