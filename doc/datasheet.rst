@@ -42,7 +42,7 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
      - 2.5 V, word line at the supply
      - 1.62 to 1.98 V, word line at VDD with no boost, because the kit offers no second supply
        for a boosted word line. A written 1 therefore sits a threshold below VDD (0.89 V at
-       ff, 85 C, 1.62 V in the retention run, schematic).
+       ff, 85 C, 1.62 V in the retention bench of the ``signoff run``, schematic).
    * - bit-line precharge
      - half the supply
      - a fixed 0.45 V, near half the written 1, so the latch must sense PMOS first with
