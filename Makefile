@@ -12,11 +12,15 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all build stimulus mat tables sim mc bump layout model-check check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout model-check check test
 
 all: build
 
-build: rtl stimulus mat
+# pinned python packages: gdstk draws the mat, pytest runs the cases
+packages:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: packages rtl stimulus mat layout
 
 stimulus:
 	python3 scripts/stimulus.py
@@ -30,7 +34,7 @@ tables:
 
 sim: build
 	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(call corner_of,$(CORNER)) $(at_vdd) -j $(JOBS) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(call corner_of,$(CORNER)) --samples 0 $(at_vdd) -j $(JOBS) || exit 1; \
 	done
 
 mc: build
@@ -41,13 +45,24 @@ mc: build
 bump: build
 	signoff sim $(CONFIG) bump --corner $(call corner_of,$(CORNER)) -j $(JOBS)
 
-layout:
-	@echo "make layout: the mat is not drawn yet (see signoff/pending)"; exit 1
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low fs_cold ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := offset margin noise access retention bump
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || echo "$$corner $$bench: signoff sim exited with $$?"; \
+	done; done
+	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+layout: packages
+	python3 layout/mat.py
 
 model-check:
 	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
 
-check:
+check: packages
 	python3 -m pytest -q tests
 
 test: build check

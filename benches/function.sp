@@ -36,6 +36,8 @@ cdout0 dout0 0 10f
 .tran 100p {stim_stop}
 
 .control
+set num_threads=1
+set xtrtol=7
 save v(clk) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 run
 set wr_singlescale

@@ -1,4 +1,6 @@
-sense amplifier input offset by bisection
+sense amplifier input offset by bisection, loaded and timed as in the column
+.include ../top/column.spice
+.include ../cells/dram_cell.spice
 
 * supplies
 vsup vdd 0 {vdd}
@@ -9,39 +11,105 @@ vpre blp 0 {vblp}
 vintop pt blp dc 0
 vinbot blp pb dc 0
 
-* precharge and release
-vpre_gate pre 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+* timer
+* one read: go toggles at 1 ns, and the timer's own drivers give pre and the three enables
+vgo go_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rgo go_source go 50
+vrd rd 0 {vdd}
+xtim go rd vss vss vss pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat vdd vss timer
+
+* input switches
+* the timer's pre sets the split while the column's own precharge stays off, because its equalizer would short it
 xpt bt pre pt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb bb pre pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* a column's bit-line load
-xct bt vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcb bb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* column under test
+xcol bt bb vss blp saep_n saen sar_n vss vss dlat dout vdd vss column
+cdout dout 0 10f
 
-* enables, pmos 0.35 ns ahead of nmos
-vsaep saep_n 0 pwl(0 {vdd} 0.4n {vdd} 0.48n 0)
-vsaen saen 0 pwl(0 0 0.75n 0 0.83n {vdd})
+* bit lines as the mat loads them while sensing
+* bt carries the read cell and seven cells that are off, bb the dummy cell and seven more; the word lines are
+* up from the start, so the split is set on line and cell together
+vwl wl 0 {vdd}
+xtop bt wl vdd vss offset_line
+xbot bb wl vdd vss offset_dummy_line
 
-xdut bt bb saep_n saen vdd vss sense_amp
+* the other fifteen columns on the enables
+* gates of their enable devices, isolation devices and restore enables, and 3.7 um of metal 2 each
+xlps vdd saep_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3
+xlpi vss saep_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15
+xlns vss saen vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15
+xlrs vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
+clps saep_n 0 4f
+clns saen 0 4f
+clrs sar_n 0 4f
+
+.subckt offset_line bl wl vdd vss
+* 4.0 fF of bit-line wiring from the extracted mat (signoff/mat.toml)
+xc0 bl wl vdd vss dram_cell
+xc1 bl vss vdd vss dram_cell
+xc2 bl vss vdd vss dram_cell
+xc3 bl vss vdd vss dram_cell
+xc4 bl vss vdd vss dram_cell
+xc5 bl vss vdd vss dram_cell
+xc6 bl vss vdd vss dram_cell
+xc7 bl vss vdd vss dram_cell
+cwire bl vss 4f
+.ends
+
+.subckt offset_dummy_line bl wl vdd vss
+* the dummy cell's devices as the mat draws them, its reset off while sensing
+xacc bl wl sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0588 pd=0.70 as=0.54 ps=2.96
+xcap sn vdd sn vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0 pd=0 as=0 ps=0
+xrst sn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.06 ps=0.71
+xc1 bl vss vdd vss dram_cell
+xc2 bl vss vdd vss dram_cell
+xc3 bl vss vdd vss dram_cell
+xc4 bl vss vdd vss dram_cell
+xc5 bl vss vdd vss dram_cell
+xc6 bl vss vdd vss dram_cell
+xc7 bl vss vdd vss dram_cell
+cwire bl vss 4f
+.ends
+
+.csparam vhalf={vdd/2}
+
+* dout starts low in every run: the read gate kicks bt by about 1 mV as dlat rises, in a direction set by the
+* output latch, which would otherwise keep the previous run's decision through the operating point
+.ic v(xcol.xrails.xio.x)={vdd} v(dout)=0
 
 .control
 set num_threads=1
-save bt bb
+save bt bb sar_n
 
+* decision: bt - bb 1 ns after the restore latch fires, when the lines have split by more than 0.5 V at ss;
+* the runs after the first stop there
 * positive offset_mv: bt must start that much above bb to resolve high
-let low = -60m
-let high = 60m
+let low = -40m
+let high = 40m
 let step = 0
-while step < 12
+let stop = 12n
+while step < 8
   let middle = (low + high) / 2
   let half = middle / 2
   alter vintop dc = $&half
   alter vinbot dc = $&half
-  tran 5p 2n
-  let split = v(bt)[length(v(bt)) - 1] - v(bb)[length(v(bb)) - 1]
+  tran 10p $&stop 0 50p
+  let restore = -1
+  meas tran restore when v(sar_n)=$&vhalf fall=1
+  if restore < 0
+    echo offset: the restore latch never fired in step $&step
+    quit 1
+  end
+  let at = restore + 1n
+  let difference = v(bt) - v(bb)
+  meas tran split find difference at=$&at
   set run = $curplot
   setplot const
   let decision = {$run}.split
+  if step = 0
+    let stop = {$run}.at + 0.05n
+  end
   destroy all
   if decision > 0
     let high = middle
@@ -56,20 +124,36 @@ let offset_mv = 1000 * (low + high) / 2
 let half = (low - 0.5m) / 2
 alter vintop dc = $&half
 alter vinbot dc = $&half
-tran 5p 2n
-let split = v(bt)[length(v(bt)) - 1] - v(bb)[length(v(bb)) - 1]
+tran 10p $&stop 0 50p
+let restore = -1
+meas tran restore when v(sar_n)=$&vhalf fall=1
+if restore < 0
+  echo offset: the restore latch never fired below the point found
+  quit 1
+end
+let at = restore + 1n
+let difference = v(bt) - v(bb)
+meas tran below find difference at=$&at
 set run = $curplot
 setplot const
-let below = {$run}.split
+let below = {$run}.below
 destroy all
 let half = (high + 0.5m) / 2
 alter vintop dc = $&half
 alter vinbot dc = $&half
-tran 5p 2n
-let split = v(bt)[length(v(bt)) - 1] - v(bb)[length(v(bb)) - 1]
+tran 10p $&stop 0 50p
+let restore = -1
+meas tran restore when v(sar_n)=$&vhalf fall=1
+if restore < 0
+  echo offset: the restore latch never fired above the point found
+  quit 1
+end
+let at = restore + 1n
+let difference = v(bt) - v(bb)
+meas tran above find difference at=$&at
 set run = $curplot
 setplot const
-let above = {$run}.split
+let above = {$run}.above
 destroy all
 if below > 0
   echo offset: the decision below the point found is high, so the draw changed during the search

@@ -1,5 +1,5 @@
 * row_decoder
-.subckt row_decoder a3 a2 a1 a0 wlen wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb vdd vss
+.subckt row_decoder a3 a2 a1 a0 wlen dwlen wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb vdd vss
 
 * address true and complement
 xan3 a3 a3n vdd vss rd_inv
@@ -71,10 +71,10 @@ xbn0 p0 mb wbn0 vdd vss rd_nand2
 xbd0 wbn0 wlb0 vdd vss rd_driver
 
 * dummy word lines
-* the mat not addressed fires its dummy row; a nand with one input tied high keeps the stage count of a word line
-xdtn mb vdd dtn vdd vss rd_nand2
+* the mat not addressed fires its dummy row, and dwlen takes it down once the restore starts
+xdtn mb dwlen dtn vdd vss rd_nand2
 xdtd dtn dwlt vdd vss rd_driver
-xdbn mt vdd dbn vdd vss rd_nand2
+xdbn mt dwlen dbn vdd vss rd_nand2
 xdbd dbn dwlb vdd vss rd_driver
 .ends
 
@@ -101,7 +101,7 @@ xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps
 .ends
 
 .subckt rd_driver a y vdd vss
-* word line: 16 access gates and 4 fF of wire, about 40 fF; rises in about 0.15 ns at tt
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 pd=3.58 as=0.44 ps=3.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 pd=6.58 as=0.87 ps=6.58
+* word line: 16 access gates and the metal-2 strap, about 45 fF; rises in about 0.15 ns at tt
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
 .ends

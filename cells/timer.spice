@@ -1,5 +1,5 @@
 * timer
-.subckt timer go rd wr wm1 wm0 pre wlen saep_n saen wen1 wen0 dlat vdd vss
+.subckt timer go rd wr wm1 wm0 pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat vdd vss
 
 * active window
 * act is high for the length of the go delay line after every edge of go
@@ -18,11 +18,10 @@ xx2 gon gd8 x2 vdd vss tm_nand2
 xx3 x1 x2 act vdd vss tm_nand2
 
 * decode replica
-* the nand3 and inverter of the predecoder, so wlen never leads the row address
+* the predecoder's nand3 and inverter, so wlen never leads the row address: from the pin buffers the address
+* reaches the word-line nand through four gates, the mat select through eight
 xrn act vdd vdd rpn vdd vss tm_nand3
-xri rpn rp vdd vss tm_inv
-xrd1 rp rd1 vdd vss tm_slow
-xrd2 rd1 dwl vdd vss tm_slow
+xri rpn dwl vdd vss tm_inv
 xwn act dwl wln vdd vss tm_nand2
 xwi wln wli vdd vss tm_inv
 xwd wln wlen vdd vss tm_buf
@@ -33,19 +32,39 @@ xs1 dwl s1 vdd vss tm_slow
 xs2 s1 s2 vdd vss tm_slow
 xs3 s2 s3 vdd vss tm_slow
 xs4 s3 dsp vdd vss tm_slow
-xspn dsp actd spn vdd vss tm_nand2
+
+* pmos phase
+* saep_n is a pulse that ends on the rise of a pmos-limited stage, 0.35 ns at tt and 0.63 ns at ss and -40 C,
+* as slow as the lvt pair's regeneration; it isolates the pair and feeds its common source, and a longer pulse
+* only lifts both of the pair's nodes
+xh1 dsp h1 vdd vss tm_inv
+xh2 h1 dh vdd vss tm_rise
+xhi dh dhn vdd vss tm_inv
+xspn dsp dhn spn vdd vss tm_nand2
 xspi spn sp vdd vss tm_inv
 xspd sp saep_n vdd vss tm_drive
 
-* pmos phase
-xn1 dsp n1 vdd vss tm_slow
-xn2 n1 dsn vdd vss tm_slow
-xsnn dsn actd snn vdd vss tm_nand2
+* transfer
+* the pair's nodes share onto the lines and the nmos latch fires; the restore latch waits for the rise of one
+* long stage, which keeps sar_n about 0.1 ns behind saep_n's slower edge
+xsnn dh actd snn vdd vss tm_nand2
 xsnd snn saen vdd vss tm_drive
+xc1 dh c1 vdd vss tm_inv
+xc2 c1 dc vdd vss tm_slow
+xsrn dc actd srn vdd vss tm_nand2
+xsri srn sr vdd vss tm_inv
+xsrd sr sar_n vdd vss tm_buf
+
+* dummy word line
+* off once the pair has decided, while the reference line still sits near vblp: the dummy then needs no
+* charge from vblp at its reset, and the transfer no longer sees it
+xdwd dh dwlen vdd vss tm_buf
 
 * output latch strobe, reads only
-xl1 dsn l1 vdd vss tm_inv
-xl2 l1 dlt vdd vss tm_inv
+* one slow rise after the restore starts: the read gate kicks bt as dlat rises, by about 1 mV in a direction
+* set by the last word read, and near the threshold at ss the lines are still resolving until then
+xl1 dc l1 vdd vss tm_inv
+xl2 l1 dlt vdd vss tm_slow
 xln rd dlt act dln vdd vss tm_nand3
 xld dln dlat vdd vss tm_drive
 
@@ -79,21 +98,28 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=
 .ends
 
 .subckt tm_buf a y vdd vss
-* drives the decoder's mat-select nand gates
+* inverting, for the short lines: the decoder's select gates and the restore enable
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 pd=3.98 as=0.48 ps=3.98
 .ends
 
 .subckt tm_drive a y vdd vss
-* a line across 16 columns: about 100 fF of gates and wire, 0.1 ns edges at tt
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 pd=6.58 as=0.87 ps=6.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 pd=12.58 as=1.74 ps=12.58
+* a line across 16 columns: 30 to 100 fF of gates and wire, edges near 0.15 ns at tt
+* its own junctions and gates cost about 25 fJ a pulse, a third of the size before the latch was redesigned
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 pd=2.98 as=0.35 ps=2.98
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 pd=5.38 as=0.70 ps=5.38
 .ends
 
 .subckt tm_slow a y vdd vss
 * l=0.5 like the access device, about 0.2 ns a stage at tt
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 pd=1.42 as=0.12 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 pd=2.26 as=0.24 ps=2.26
+.ends
+
+.subckt tm_rise a y vdd vss
+* l=0.5 like tm_slow, with a wider pfet: its rise times the pmos phase
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.48 pd=3.98 as=0.48 ps=3.98
 .ends
 
 .subckt tm_long a y vdd vss

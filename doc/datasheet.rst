@@ -18,11 +18,14 @@ bit lines precharge, so that the mat not read gives the reference line the same 
 feedthrough and load.
 
 A read is destructive. Charge sharing sets the signal, ΔV = (Vs - Vblp)/(1 + Cb/Cs). The
-cross-coupled latch on each column senses with its ``pfet_01v8_lvt`` pair first, then its
-``nfet_01v8`` pair, and restores the row. The sequencer registers every command on the rising
-edge of CLK and toggles ``go`` once per operation; a self-timed timer started by each edge of
-``go`` runs precharge release, word line, the two sense phases, the output strobe or the write
-enables, and precharge again.
+cross-coupled latch on each column senses PMOS first: for a pulse of ``saep_n`` its
+``pfet_01v8_lvt`` pair is isolated from the bit lines and regenerates on its own nodes from a
+current-limited common source, then shares its decision onto the lines, where an lvt nmos latch
+and a small restore latch complete the read. The restore lifts the winning line through lvt
+isolation devices to about vdd - vt, which is all the cell takes. The sequencer registers every
+command on the rising edge of CLK and toggles ``go`` once per operation; a self-timed timer
+started by each edge of ``go`` runs precharge release, word line, the pmos pulse, the nmos and
+restore phases, the output strobe or the write enables, and precharge again.
 
 Changes from the published cell
 -------------------------------
@@ -144,5 +147,4 @@ Performance
 -----------
 
 The specification's rows, their figures and the runs that made them are in the table of the
-README. Energy per row cycle misses its limit in this revision and stands in
-``signoff/pending``.
+README.

@@ -54,16 +54,15 @@ First round
      - serious
      - The row counts one activate, restore and precharge cycle with the pin buffers; DOUT's
        external load is printed beside it.
-     - ``energy`` row: 5.58 pJ at tt, *open* (the restore of the PMOS-first latch, see
-       ``doc/failures.rst``).
+     - ``energy`` row: 5.58 pJ at tt in the first cut, 2.93 pJ after the redesign of C1.
    * - R6
      - Noise sampled at ``saep_n`` missed the aggressors' swing while the victim still senses.
      - moderate
      - Noise is taken from word-line rise to the end of restore with the victim's latch held
        off (``dram_array`` gives column 7 and its neighbours their own enables); the margin
        deducts that window's noise from the same draw.
-     - ``noise`` row at every corner; ``margin`` row; coupling row on the drawn mat (*open*,
-       not drawn yet).
+     - ``noise`` row at every corner; ``margin`` row (see C3); ``coupling`` row on the drawn
+       mat.
    * - R7
      - REF with CS high was lost.
      - moderate
@@ -115,3 +114,123 @@ Second round
        at ss_n40C_1v60, clock tree and buffers included, constrain it, and that delay
        replaces the d_cosim delay.
      - *open* (``access_clock_tree`` in ``signoff/pending``).
+
+Review of the first cut
+-----------------------
+
+The landed netlists, benches and measurement code were read against the requirements, and the
+core was run once at tt with a supply for each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Energy 5.58 pJ at tt against 3 pJ: the lvt pair's gates swung rail to rail, the losing
+       line rose in the PMOS phase, and the enables carried about 200 fF each.
+     - serious
+     - New sense amplifier (``cells/sense_amp.spice``): ``saep_n`` isolates the matched pair
+       through lvt devices and feeds its common source through a minimum device for a 0.36 to
+       0.65 ns pulse; the pair's nodes then share onto the lines, an lvt nmos latch fires, and
+       a restore latch on its own nodes lifts the winning line through lvt devices to
+       vdd - vt. Enables and timer drivers sized for it, one VBLP tie a column, the dummy word
+       line down once the pair has decided.
+     - ``energy`` row with its split by block and the idle current; ``offset`` and ``margin``
+       rows re-run.
+   * - C2
+     - The column slice carried no wire loads, and 0.1 fF between adjacent columns' lines in
+       the sense row adds about 9 mV of noise.
+     - serious
+     - ``top/column.spice`` gives BT, BB and the enable lines estimated wire loads with the
+       shields carried through the slice; ``top/core.spice`` puts the residual coupling over the
+       shields between every adjacent pair of lines (P4).
+     - ``noise`` and ``margin`` rows; the shield fault.
+   * - C3
+     - The margin's noise term was the drop of the held-off victim's differential below its value
+       at ``saep_n``, so coupling slower than the charge sharing was hidden.
+     - serious
+     - Each margin draw deducts the noise measured as the noise bench measures it: the aggressed
+       read against a reference read with the neighbours held off, aligned at word-line rise.
+     - ``margin`` row; ``tests/test_margin_measure.py``.
+   * - C4
+     - The offset bench loaded the latch with a MIM capacitor and drove the enables with ideal
+       edges; a failed bisection transient reused the old decision.
+     - moderate
+     - ``benches/offset.sp`` loads the latch with the column assembly (precharge, column I/O,
+       sense-row wiring), a bit line of cells with the read cell on one side and the dummy cell on
+       the other, and the other columns' enable gates, and takes pre and the enables from the
+       timer itself; every transient must find the restore latch's release.
+     - ``offset`` and ``offset_mean`` rows.
+   * - C5
+     - CI took 203 CPU-minutes before the extracted mat, the reference reads, the model, the flow
+       and the faults were added.
+     - serious
+     - KLU and the trapezoidal rule in every bench but the energy bench; ``xtrtol`` in the
+       co-simulated decks; the margin, noise and bump benches on the critical columns with the
+       rest of the array as loads; the bump ramp over 100 ns.
+     - the CPU table in ``README.md``, from the CI run.
+   * - C6
+     - fs at -40 C and ff at 85 C and 1.62 V were never run.
+     - moderate
+     - Each block's shortest bench at the crossings (``make crossings``).
+     - ``doc/crossings.rst``.
+   * - C7
+     - A word-line strap on metal 1 cannot be drawn, and an unstrapped poly word line reaches the
+       far column 0.1 to 0.2 ns late.
+     - moderate
+     - Word lines strapped on metal 2 with vias in every cell (``layout/mat.py``).
+     - ``layout/wordline_delay.py``: column 0 to column 15 in 0.28 ps at tt and at ss, -40 C
+       (8.4 ps with the whole net's capacitance put on column 15), against the timer's 0.45 ns
+       from word line to ``saep_n`` at ss_cold; ``access`` and ``margin`` on the extracted mat.
+   * - C8
+     - The sequencer's outputs reached the input buffers through an ideal bridge with 50 ps
+       edges and no output resistance.
+     - moderate
+     - The bridge's edges and series resistance come from the register's Liberty transition at
+       its real load, in ``top/sequencer_cosim.spice``.
+     - ``function`` and ``access`` rows; ``tests/test_liberty_delay.py``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A pair that meets the offset row carries 1.0 pJ of channel charge if its gates swing rail
+       to rail, so the plan's table left the row at 3.2 pJ; isolation alone saves little.
+     - serious
+     - The pair senses only while isolated, at limited overdrive, and a small latch restores the
+       line to vdd - vt (C1). Its gates still follow the lines during the restore, which costs
+       about 13 fC a column through the pair's gate-to-well capacitance.
+     - ``energy`` row (2.93 pJ at tt, extracted mat); ``offset`` row.
+   * - P2
+     - The CPU budget did not hold against the measured run.
+     - serious
+     - As C5.
+     - the CPU table in ``README.md``.
+   * - P3
+     - One Cb/Cs and one feedthrough per corner cannot fit both data within 10 mV.
+     - serious
+     - The behavioural model takes the read signal from block reads at five stored levels.
+     - *open*: the model is not built yet (``model`` in ``signoff/pending``).
+   * - P4
+     - Magic extracts no coupling between bit lines through a grounded shield, so the residual
+       would vanish from every extracted bench.
+     - moderate
+     - One capacitor of 0.036 fF between every two adjacent lines beside the extracted array:
+       Magic's unshielded coupling (0.431 fF, ``layout/unshielded.py``) times the published
+       shielded to unshielded ratio, for the mat and again for the sense row.
+     - ``coupling`` row of ``signoff/mat.toml``; the shield fault; ``noise`` and ``margin``
+       rows.

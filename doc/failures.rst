@@ -47,20 +47,79 @@ Late precharge at ss, -40 C
    4.7 ns, the latch lets go at 5.0 ns and ``pre`` is back by 5.2 ns after ``go``.
 
 Refresh energy over the limit
-   The energy bench gives 5.58 pJ at tt against the specification's 3 pJ (schematic, the
-   ``signoff run`` of this revision; 5.38 pJ before the timer change above). In a copy of the
-   energy deck with a supply for each block, before that change, the sense amplifiers took
-   3.3 pJ and the control 1.9 pJ. Cause:
-   in the PMOS phase both bit lines of every column rise from 0.45 V before the latch decides,
-   and the losing line is then discharged by the NMOS pair; the large matched pair and its
-   enable lines add to it. Not fixed; the row is pending.
+   The first cut gave 5.58 pJ at tt against the specification's 3 pJ. A supply for each block
+   put 3.46 pJ in the sense amplifiers, 1.55 pJ in the timer and 0.36 pJ in the decoder. Cause:
+   the lvt pair's gates swung rail to rail with the bit lines, both lines rose in the PMOS phase
+   before the latch decided, and the enables drove 200 fF each. Fix: the sense amplifier below,
+   enables and drivers sized for it, one VBLP tie a column and the dummy word line turned off
+   once the pair has decided. The energy bench gives 2.93 pJ at tt on the extracted mat.
 
-Static current into VBLP
-   After the first access, about 3.5 uA flows from VDD through the sense amplifiers into
-   VBLP at rest (energy bench at tt, before the timer change). The likely cause, not proven,
-   is the latch's common PMOS source node, left near VDD when ``saep_n`` rises, bleeding
-   through the low-threshold pair into the precharged bit lines. It costs about 0.06 pJ a
-   cycle. Not fixed.
+Sense amplifier with the lines attached
+   A first redesign kept the matched pair on the bit lines and only limited its common-source
+   current. At ss, -40 C the pair grew 130 mV to no more than 250 mV in 0.6 ns (gain below 2),
+   because the 35 fF lines and their common-mode rise swamped it, so the small latch's offset
+   came through. Fix: ``saep_n`` isolates the pair from the lines for its pulse, so it
+   regenerates on its own nodes ``st`` and ``sb``, which then share onto the lines.
+
+Restore latch gated by the bit lines
+   The restore pmos pair had its gates on the bit lines. At fs the winning line stops at
+   vdd - vt (0.85 V), which leaves the losing side's pmos on: the losing line sat at 66 mV and
+   static current flowed through the restore (100 fJ a column instead of 60). Fix: the pair is
+   cross-coupled on its own nodes ``rt`` and ``rb``, which reach vdd, behind the lvt isolation
+   devices.
+
+Restore enable during charge sharing
+   The first timer took ``dc`` from ``dh`` through one inverting stage, so ``sar_n`` was low
+   from the start of every cycle and both bit lines rose to 0.75 V before sensing. Cause: an
+   odd number of inversions. Fix: ``dc`` passes an inverter and a slow stage.
+
+Dummy cell charged by the reference line
+   Reading a 0 left the dummy word line up through the restore, so the winning reference line
+   charged the dummy cell towards a 1, and VBLP supplied that charge again at the reset
+   (about 30 fJ a column reading 0). Fix: ``dwlen`` takes the dummy word line down when the
+   pmos pulse ends.
+
+PMOS pulse too long, restore before reconnection
+   Two slow stages made the ``saep_n`` pulse 0.64 ns at tt and 1.04 ns at ss, and once the line
+   drivers were made smaller ``sar_n`` fell before ``saep_n`` had risen. Fix: the pulse ends on
+   the rise of one pmos-limited stage (0.36 ns at tt, 0.65 ns at ss), and ``sar_n`` waits for
+   one more slow rise.
+
+Slow read of a 1 at ss, -40 C
+   The access bench gave 7.1 ns at ss_cold for DOUT rising. Cause: a restored 1 now reaches
+   only vdd - vt (0.83 V), where the read gate's standard nfet had 0.15 V of overdrive, and the
+   decode replica held two slow stages in front of the word line. Fix: an lvt input nfet with a
+   minimum input pfet in the read gate, and plain inverters in the replica (access 4.75 ns in a
+   register-driven copy of the core at ss_cold, schematic).
+
+Cost of the offset bench
+   The offset bench with the column's loads and the timer first cost 66 CPU-seconds a draw.
+   Fix: the transients after the first stop when the restore latch lets go, a 50 ps step limit
+   and eight bisection steps over 80 mV.
+
+Offset search on a narrow band
+   The draw check after the search failed at 85 C: 0.5 mV above the point found the latch
+   resolved low. Cause: near its threshold the two-stage latch resolves either way over a band
+   of up to about 0.9 mV (sample 12 at ss, 85 C: high at 0.625 mV and 1.25 mV, low at 1.0 mV,
+   with a 5 ps step and reltol 1e-4 too). Fix: the check stands 1 mV either side of the point.
+
+Layout
+------
+
+Bit lines coupled below the shields
+   The first extraction of the drawn mat gave 0.016 fF between adjacent bit lines. Cause: the
+   bit lines ran 0.3 um past the shields' ends at the sense-row edge. Fix: the shields run to
+   that edge.
+
+Bit-line contacts coupled under the shields
+   0.0107 fF remained. Cause: the contacts' local-interconnect pads face each other below
+   metal 1, where a metal-1 shield does not block Magic's sidewall coupling. Fix: each shield
+   drops through a contact to an li pad beside every bit-line contact row. Magic then extracts
+   no coupling between bit lines.
+
+Metal-2 enclosure at the VDD strap ends
+   KLayout m2.5 and Magic met2.5 errors, because the strap ended at the rail's edge. Fix: the
+   strap runs past each rail.
 
 Logic
 -----
@@ -122,3 +181,15 @@ Margin noise counted the helping direction
 ngspice measure named after a node
    A ``meas`` named ``dout7`` would have overwritten the vector ``v(dout7)``. Fix: measures
    have names of their own, and every crossing starts at -1 and is checked before use.
+
+Ringing on the supply currents
+   With the trapezoidal rule the energy bench read 0.24 pJ of charge sourced by VBLP at tt,
+   where gear gives 0.18 pJ with the same circuit. Cause: the current of an ideal source on a
+   stiff node alternates sign from one time point to the next, and VBLP counts at max(i, 0).
+   Fix: the energy bench integrates with gear; the other benches keep the trapezoidal rule
+   and KLU, which cut a margin draw from 146 to 51 CPU-seconds with a result within 0.4 mV.
+
+Storage node of the extracted mat
+   The retention bench stopped with "no such vector xtop.xc0_7.sn" on the extracted mat, whose
+   flat netlist names the node ``xc0_7_sn``. Fix: the bench takes the name the netlist uses.
+

@@ -8,7 +8,27 @@ from pathlib import Path
 from function_check import CheckError, read_expect, read_record, rising_edges
 
 # ngspice gives a source's current positive into its + terminal, so a supply that delivers reads negative
-SOURCE_COLUMNS = {"vdd": ("i(vdd)", "vdd#branch"), "vblp": ("i(vblp)", "vblp#branch")}
+IDLE_AFTER = 1e-6
+IDLE_SPAN = 100e-9
+
+
+def source_name(column):
+    """The source behind a current column (i(vname) or vname#branch), else None."""
+    if column.startswith("i(") and column.endswith(")"):
+        return column[2:-1]
+    if column.endswith("#branch"):
+        return column[:-len("#branch")]
+    return None
+
+
+def supplies(record):
+    """{source: current column}: VBLP and one or more VDD sources, one for each block the bench feeds apart."""
+    found = {source_name(name): name for name in record if source_name(name)}
+    if "vblp" not in found:
+        raise CheckError("the record has no column i(vblp)")
+    if len(found) < 2:
+        raise CheckError("the record has no VDD source current such as i(vdd)")
+    return found
 
 
 def window(times, values, start, stop):
@@ -39,26 +59,35 @@ def integral(points, positive_only=False):
     return total
 
 
-def column(record, source):
-    for name in SOURCE_COLUMNS[source]:
-        if name in record:
-            return record[name]
-    raise CheckError(f"the record has no column {SOURCE_COLUMNS[source][0]}")
-
-
-def cycle_energy(record, start, stop):
-    """(VDD energy, VBLP energy sourced, VBLP energy sunk) in joules; VBLP counts at VDD, as a regulator from VDD."""
+def cycle_energy(record, sources, start, stop):
+    """({VDD source: energy}, VBLP energy sourced, VBLP energy sunk) in joules; VBLP counts at VDD, as a regulator from VDD."""
     times, vdd = record["time"], record["vdd"]
-    vdd_current, vblp_current = column(record, "vdd"), column(record, "vblp")
-    delivered = [-volts * amps for volts, amps in zip(vdd, vdd_current)]
-    sourced = [-volts * amps for volts, amps in zip(vdd, vblp_current)]
-    sunk = [volts * amps for volts, amps in zip(vdd, vblp_current)]
-    return (integral(window(times, delivered, start, stop)),
-            integral(window(times, sourced, start, stop), positive_only=True),
+    parts = {}
+    for source, name in sources.items():
+        if source == "vblp":
+            continue
+        delivered = [-volts * amps for volts, amps in zip(vdd, record[name])]
+        parts[source] = integral(window(times, delivered, start, stop))
+    sourced = [-volts * amps for volts, amps in zip(vdd, record[sources["vblp"]])]
+    sunk = [volts * amps for volts, amps in zip(vdd, record[sources["vblp"]])]
+    return (parts, integral(window(times, sourced, start, stop), positive_only=True),
             integral(window(times, sunk, start, stop), positive_only=True))
 
 
-def energies(record, period, cycles):
+def idle_current(record, sources, start):
+    """Mean current drawn from every supply over IDLE_SPAN, IDLE_AFTER after start; VBLP counts only where it sources."""
+    stop = start + IDLE_AFTER + IDLE_SPAN
+    if record["time"][-1] < stop:
+        raise CheckError(f"the record ends at {record['time'][-1] * 1e9:.1f} ns, before the idle window ends at "
+                         f"{stop * 1e9:.1f} ns")
+    total = 0.0
+    for source, name in sources.items():
+        points = window(record["time"], [-amps for amps in record[name]], stop - IDLE_SPAN, stop)
+        total += integral(points, positive_only=source == "vblp")
+    return total / IDLE_SPAN
+
+
+def energies(record, period, cycles, idle=False):
     """{'refresh' or 'read': (cycle, row, vdd, vblp sourced, vblp sunk)} of the last cycle of each kind."""
     if missing := [name for name in ("time", "clk", "vdd") if name not in record]:
         raise CheckError(f"the record has no column {', '.join(missing)}")
@@ -72,6 +101,7 @@ def energies(record, period, cycles):
         if abs(spacing - period) > 0.01 * period:
             raise CheckError(f"CLK period {spacing * 1e9:.3f} ns in the record, {period * 1e9:g} ns in the expect file")
 
+    sources = supplies(record)
     found = {}
     for kind in ("refresh", "read"):
         chosen = [(cycle, row) for cycle, operation, row, word in cycles if operation == kind]
@@ -80,30 +110,45 @@ def energies(record, period, cycles):
         cycle, row = chosen[-1]
         if cycle + 1 >= len(edges):
             raise CheckError(f"the record ends before the end of cycle {cycle} ({len(edges)} CLK edges)")
-        parts = cycle_energy(record, edges[cycle], edges[cycle + 1])
-        if parts[0] <= 0:
-            raise CheckError(f"VDD takes back {-parts[0] * 1e12:.3f} pJ in cycle {cycle}: check the sign of i(vdd)")
+        parts = cycle_energy(record, sources, edges[cycle], edges[cycle + 1])
+        if sum(parts[0].values()) <= 0:
+            raise CheckError(f"VDD takes back {-sum(parts[0].values()) * 1e12:.3f} pJ in cycle {cycle}: check the sign of i(vdd)")
         found[kind] = (cycle, row, *parts)
+    last = max(cycle for cycle, operation, row, word in cycles if operation in ("read", "write", "refresh"))
+    if last + 1 >= len(edges):
+        raise CheckError(f"the record ends before the end of cycle {last}")
+    if idle:
+        found["idle"] = idle_current(record, sources, edges[last + 1])
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", type=Path, help="wrdata file with time, v(clk), v(vdd), i(vdd) and i(vblp)")
+    parser.add_argument("record", type=Path, help="wrdata file with time, v(clk), v(vdd) and the supplies' currents")
     parser.add_argument("expect", type=Path, help="expect file from scripts/stimulus.py")
+    parser.add_argument("--idle", action="store_true", help=f"also the idle current, {IDLE_AFTER * 1e6:g} us after the last operation")
     options = parser.parse_args(argv)
     try:
         period, cycles = read_expect(options.expect)
-        found = energies(read_record(options.record), period, cycles)
+        found = energies(read_record(options.record), period, cycles, options.idle)
     except CheckError as error:
         print(f"cycle_energy: {error}", file=sys.stderr)
         return 1
-    for kind, (cycle, row, vdd, sourced, sunk) in found.items():
-        print(f"{kind} of row {row}, cycle {cycle}: VDD {vdd * 1e12:.4f} pJ, VBLP sourced {sourced * 1e12:.4f} pJ,"
+    for kind in ("refresh", "read"):
+        cycle, row, parts, sourced, sunk = found[kind]
+        split = ", ".join(f"{source} {energy * 1e12:.4f} pJ" for source, energy in parts.items())
+        print(f"{kind} of row {row}, cycle {cycle}: {split}, VBLP sourced {sourced * 1e12:.4f} pJ,"
               f" sunk {sunk * 1e12:.4f} pJ (not credited)")
-    refresh, read = found["refresh"], found["read"]
-    print(f"e_cycle_pj = {(refresh[2] + refresh[3]) * 1e12:.4f}")
-    print(f"e_read_pj = {(read[2] + read[3]) * 1e12:.4f}")
+    cycle, row, parts, sourced, sunk = found["refresh"]
+    if len(parts) > 1:
+        for source, energy in parts.items():
+            print(f"e_{source.removeprefix('v')}_pj = {energy * 1e12:.4f}")
+        print(f"e_vblp_pj = {sourced * 1e12:.4f}")
+    print(f"e_cycle_pj = {(sum(parts.values()) + sourced) * 1e12:.4f}")
+    cycle, row, parts, sourced, sunk = found["read"]
+    print(f"e_read_pj = {(sum(parts.values()) + sourced) * 1e12:.4f}")
+    if options.idle:
+        print(f"idle_ua = {found['idle'] * 1e6:.4f}")
     return 0
 
 

@@ -136,9 +136,13 @@ def interpolate(slews, loads, values, slew, load):
     return low + along_slew * (high - low)
 
 
-def clock_to_output(text, cell, pin, related, slew, load):
-    """{"cell_rise": ns, "cell_fall": ns} of the arc related -> pin of cell."""
-    library = text[:text.find("cell (")] if "cell (" in text else text
+def library_header(text):
+    return text[:text.find("cell (")] if "cell (" in text else text
+
+
+def arc_tables(text, cell, pin, related, kinds):
+    """{kind: (slews, loads, values)} of the arc related -> pin of cell."""
+    library = library_header(text)
     arc = None
     for candidate in parse_block(block(block(text, "cell", cell), "pin", pin))["groups"]:
         if candidate["kind"] == "timing" and candidate["attributes"].get("related_pin") == related:
@@ -147,14 +151,71 @@ def clock_to_output(text, cell, pin, related, slew, load):
                 break
     if arc is None:
         raise LibertyError(f"{cell} has no timing arc {related} -> {pin}")
-    delays = {}
-    for kind in ("cell_rise", "cell_fall"):
+    tables = {}
+    for kind in kinds:
         found = [group for group in arc["groups"] if group["kind"] == kind]
         if not found:
             raise LibertyError(f"the arc {related} -> {pin} of {cell} has no {kind}")
         template = parse_block(block(library, "lu_table_template", found[0]["name"]))
-        delays[kind] = interpolate(*table(found[0], template), slew, load)
-    return delays
+        tables[kind] = table(found[0], template)
+    return tables
+
+
+def clock_to_output(text, cell, pin, related, slew, load):
+    """{"cell_rise": ns, "cell_fall": ns} of the arc related -> pin of cell."""
+    tables = arc_tables(text, cell, pin, related, ("cell_rise", "cell_fall"))
+    return {kind: interpolate(*tables[kind], slew, load) for kind in tables}
+
+
+def load_slope(slews, loads, values, slew, load):
+    """Derivative along load of the bilinear interpolation, at (slew, load)."""
+    row, along_slew = _bracket(slews, slew)
+    column, _ = _bracket(loads, load)
+    low = values[row][column + 1] - values[row][column]
+    high = values[row + 1][column + 1] - values[row + 1][column]
+    return (low + along_slew * (high - low)) / (loads[column + 1] - loads[column])
+
+
+def slew_share(text, edge):
+    """Share of the swing between the library's slew thresholds for a rising or falling edge."""
+    header = library_header(text)
+    shares = []
+    for end in ("lower", "upper"):
+        match = re.search(rf"\bslew_{end}_threshold_pct_{edge}\s*:\s*([\d.]+)", header)
+        if not match:
+            raise LibertyError(f"the library gives no slew_{end}_threshold_pct_{edge}")
+        shares.append(float(match[1]) / 100)
+    if not 0 <= shares[0] < shares[1] <= 1:
+        raise LibertyError(f"slew thresholds {shares} of a {edge} edge are not a rising pair of shares")
+    return shares[1] - shares[0]
+
+
+def units(text):
+    header = library_header(text)
+    time = re.search(r'\btime_unit\s*:\s*"?1ns"?\s*;', header)
+    load = re.search(r"\bcapacitive_load_unit\s*\(\s*1(?:\.0*)?\s*,\s*\"?pf\"?\s*\)", header, flags=re.I)
+    if not time or not load:
+        raise LibertyError("the library's units are not 1 ns and 1 pF")
+
+
+def output_drive(text, cell, pin, related, slew, load):
+    """An output as a ramp behind a resistance, at one input slew and load.
+
+    rise_ns and fall_ns are full-swing ramps with the library's transition between its slew thresholds;
+    rise_ohm and fall_ohm are the slope of the cell delay with load, the delay that a ramp much slower than
+    the RC adds per unit of load; launch_ns is the later of the two delays less half its ramp, so a ramp
+    started then crosses half swing at the library's delay."""
+    units(text)
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    tables = arc_tables(text, cell, pin, related, kinds)
+    result = {}
+    for edge in ("rise", "fall"):
+        delay = interpolate(*tables[f"cell_{edge}"], slew, load)
+        result[f"{edge}_ns"] = interpolate(*tables[f"{edge}_transition"], slew, load) / slew_share(text, edge)
+        result[f"{edge}_ohm"] = 1000 * load_slope(*tables[f"cell_{edge}"], slew, load)
+        result[f"{edge}_launch_ns"] = delay - result[f"{edge}_ns"] / 2
+    result["launch_ns"] = max(result.pop("rise_launch_ns"), result.pop("fall_launch_ns"))
+    return result
 
 
 def main(argv=None):
@@ -165,16 +226,21 @@ def main(argv=None):
     parser.add_argument("--related", default="CLK")
     parser.add_argument("--slew", type=float, required=True, help="input transition, ns (the Liberty's own slew thresholds)")
     parser.add_argument("--load", type=float, required=True, help="output load, pF")
+    parser.add_argument("--drive", action="store_true", help="print the output's ramps, resistance and launch instead")
     options = parser.parse_args(argv)
     try:
         text = options.liberty.read_text()
-        delays = clock_to_output(text, options.cell, options.pin, options.related, options.slew, options.load)
+        if options.drive:
+            figures = output_drive(text, options.cell, options.pin, options.related, options.slew, options.load)
+        else:
+            figures = clock_to_output(text, options.cell, options.pin, options.related, options.slew, options.load)
+            figures = {f"{kind}_ns": value for kind, value in figures.items()}
+            figures["delay_ns"] = max(figures.values())
     except (OSError, LibertyError) as error:
         print(f"liberty_delay: {error}", file=sys.stderr)
         return 1
-    for kind, value in delays.items():
-        print(f"{kind}_ns = {value:.4f}")
-    print(f"delay_ns = {max(delays.values()):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if name.endswith("_ns") else f"{name} = {value:.0f}")
     return 0
 
 

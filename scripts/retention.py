@@ -42,9 +42,10 @@ GMIN = 1e-15
 # blocks on a column, with the ports that the read deck drives
 LOADS = {
     "precharge": ("bt", "bb", "pre", "vblp", "vdd", "vss"),
-    "sense_amp": ("bt", "bb", "saep_n", "saen", "vdd", "vss"),
+    "sense_amp": ("bt", "bb", "saep_n", "saen", "sar_n", "vdd", "vss"),
     "column_io": ("bt", "bb", "din", "wen", "dlat", "dout", "vdd", "vss"),
 }
+COLUMN = ROOT / "top" / "column.spice"
 
 PARALLEL = 2
 
@@ -170,6 +171,16 @@ def column_blocks(netlist):
     return usable, includes, missing
 
 
+def flat_names(netlist):
+    """True where the mat is an extracted, flat netlist, which names a storage node xc<r>_<c>_sn."""
+    return re.search(rf"(?<![\w.])xc{ROW}_{HOLD_COLUMN}_sn(?!\w)", Path(netlist).read_text(), re.IGNORECASE) is not None
+
+
+def storage_node(instance, row, column, flat=False):
+    """The storage node of a cell: xc<r>_<c>.sn in the schematic, xc<r>_<c>_sn extracted."""
+    return f"{instance}.xc{row}_{column}_sn" if flat else f"{instance}.xc{row}_{column}.sn"
+
+
 def mat_instance(name, bit_line, word_line, dummy, pre):
     ports = [bit_line(c) for c in reversed(range(COLUMNS))] + [word_line(r) for r in reversed(range(ROWS))]
     return f"{name} {' '.join(ports)} {dummy} {pre} vblp vdd vss mat"
@@ -182,12 +193,12 @@ def deck_head(title, header, netlist, includes=()):
     return lines
 
 
-def hold_deck(header, netlist, record):
+def hold_deck(header, netlist, record, flat=False):
     """A 1 written over a 0 through the bit line, then held with word line and bit line at 0 V."""
     rise = 1e-9
     fall = rise + EDGE + RESTORE
     release = fall + EDGE + 1e-9
-    node = f"v(xtop.xc{ROW}_{HOLD_COLUMN}.sn)"
+    node = f"v({storage_node('xtop', ROW, HOLD_COLUMN, flat)})"
     lines = deck_head("* retention hold, written by scripts/retention.py", header, netlist)
     lines += [
         "", "* mat", "* the other bit lines rest at 0 V and the other word lines stay low",
@@ -208,7 +219,7 @@ def hold_deck(header, netlist, record):
     return "\n".join(lines) + "\n"
 
 
-def read_deck(header, netlist, usable, includes, levels, vblp, record):
+def read_deck(header, netlist, usable, includes, levels, vblp, record, flat=False):
     """Charge sharing of stored levels onto precharged open bit-line pairs, one level a column."""
     stored = dict(zip(LEVEL_COLUMNS, levels))
     probes = "v(wlt) " + " ".join(f"v(bt{c}) v(bb{c})" for c in stored)
@@ -220,10 +231,14 @@ def read_deck(header, netlist, usable, includes, levels, vblp, record):
         "", "* precharge",
         *[f"xpre{c} bt{c} bb{c} pre vblp vdd vss precharge" for c in range(COLUMNS)],
     ]
-    if "sense_amp" in usable:
-        lines += ["", "* sense amplifiers, off", *[f"xsa{c} bt{c} bb{c} vdd vss vdd vss sense_amp" for c in stored]]
-    if "column_io" in usable:
-        lines += ["", "* column i/o, off", *[f"xio{c} bt{c} bb{c} vss vss vss dout{c} vdd vss column_io" for c in stored]]
+    if {"sense_amp", "column_io"} <= usable:
+        lines += ["", "* column slices with their sense-row wiring, latches off",
+                  *[f"xcol{c} bt{c} bb{c} vss vblp vdd vss vdd vss vss vss dout{c} vdd vss column" for c in stored]]
+    else:
+        if "sense_amp" in usable:
+            lines += ["", "* sense amplifiers, off", *[f"xsa{c} bt{c} bb{c} vdd vss vdd vdd vss sense_amp" for c in stored]]
+        if "column_io" in usable:
+            lines += ["", "* column i/o, off", *[f"xio{c} bt{c} bb{c} vss vss vss dout{c} vdd vss column_io" for c in stored]]
     lines += [
         "", "* precharge ends, then the word lines rise",
         f"vpre pred 0 pwl(0 {{vdd}} {PRE_FALL:.4g} {{vdd}} {PRE_FALL + EDGE:.4g} 0)",
@@ -232,7 +247,7 @@ def read_deck(header, netlist, usable, includes, levels, vblp, record):
         "rwlt wld wlt 100",
         "rwlb wld dwlb 100",
         "", "* stored levels", "* columns between the measured ones store vblp, so they give no signal",
-        *[f".ic v(xtop.xc{ROW}_{c}.sn)={stored.get(c, vblp):.6f}" for c in range(COLUMNS)],
+        *[f".ic v({storage_node('xtop', ROW, c, flat)})={stored.get(c, vblp):.6f}" for c in range(COLUMNS)],
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save {probes}",
         f"tran 5p {READ_STOP:.4g}",
@@ -276,14 +291,17 @@ def read_margins(table, vdd, columns):
 
 def measure(directory, header, netlist, vdd, vblp):
     usable, includes, missing = column_blocks(netlist)
+    if {"sense_amp", "column_io"} <= usable:
+        includes = [*includes, COLUMN]
     if "precharge" in missing:
         raise MeasureError(missing["precharge"])
     for name, reason in missing.items():
         print(f"retention: {name} left out of the column load: {reason}", file=sys.stderr)
 
     levels = [vblp + offset for offset in LEVEL_OFFSETS]
-    jobs = {"hold": hold_deck(header, netlist, "hold.dat"),
-            "read": read_deck(header, netlist, usable, includes, levels, vblp, "read.dat")}
+    flat = flat_names(netlist)
+    jobs = {"hold": hold_deck(header, netlist, "hold.dat", flat),
+            "read": read_deck(header, netlist, usable, includes, levels, vblp, "read.dat", flat)}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {name: pool.submit(simulate, directory, name, deck) for name, deck in jobs.items()}
         tables = {name: future.result() for name, future in futures.items()}
@@ -296,7 +314,7 @@ def measure(directory, header, netlist, vdd, vblp):
 
     hold = tables["hold"]
     complete("hold", hold, HOLD)
-    node = hold[f"v(xtop.xc{ROW}_{HOLD_COLUMN}.sn)"]
+    node = hold[f"v({storage_node('xtop', ROW, HOLD_COLUMN, flat)})"]
     elapsed, written = retention_time(hold["time"], node, hold["v(wls)"], vdd, threshold)
     print(f"retention: written {written:.3f} V, 30 mV level {threshold:.3f} V", file=sys.stderr)
     return elapsed * 1e6

@@ -28,6 +28,22 @@ def test_known_energies(name, capsys):
     assert found["e_read_pj"] == pytest.approx(READ_PJ, abs=1e-3)
 
 
+def test_energy_by_block_and_idle_current(capsys):
+    assert cycle_energy.main([str(CASES / "blocks.txt"), str(EXPECT), "--idle"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["e_buffer_pj"] == pytest.approx(0.4 * 1.8 * 0.5 * 0.9, abs=1e-3)
+    assert found["e_sense_pj"] == pytest.approx(0.6 * 1.8 * 0.5 * 0.9, abs=1e-3)
+    assert found["e_vblp_pj"] == pytest.approx(1.8 * 0.3, abs=1e-3)
+    assert found["e_cycle_pj"] == pytest.approx(REFRESH_PJ, abs=1e-3)
+    assert found["idle_ua"] == pytest.approx(0.03 + 0.05, abs=1e-4)
+
+
+def test_idle_current_needs_its_window(capsys):
+    assert cycle_energy.main([str(CASES / "short_tail.txt"), str(EXPECT), "--idle"]) == 1
+    captured = capsys.readouterr()
+    assert "idle window" in captured.err and "idle_ua" not in captured.out
+
+
 def test_clipped_integral_of_a_ramp_through_zero():
     points = [(0.0, -1.0), (1.0, 3.0)]
     assert cycle_energy.integral(points) == pytest.approx(1.0)

@@ -40,6 +40,13 @@ def test_supply_from_the_corner(monkeypatch, capsys):
     assert figures(capsys.readouterr().out)["noise_mv"] == pytest.approx(7.0, abs=0.01)
 
 
+def test_window_closes_before_the_word_line_falls():
+    # the window ends where the earlier word line drops to 90 % of vdd, so only the first 10 % of the earlier
+    # fall's 10 mV feedthrough is left; a window to the 50 % point would read 3 mV
+    record = noise_measure.read_record(CASES / "late_fall.txt")
+    assert 1000 * noise_measure.noise(record, "wlt0", "wlt2", "xarr.bt7", "xarr.bb7", 1.8) == pytest.approx(1.0, abs=0.05)
+
+
 def test_aligned_by_rise_not_by_fall():
     # the aggressed pulses are 0.4 ns longer, so aligning by their fall would leave 60 mV of charge sharing
     record = noise_measure.read_record(CASES / "clean.txt")

@@ -130,6 +130,13 @@ def test_block_with_other_ports_is_left_out():
     assert {"precharge", "column_io"} <= usable
 
 
+def test_storage_nodes_of_an_extracted_mat_are_flat():
+    assert retention.flat_names(CASES / "extracted.spice")
+    assert not retention.flat_names(CASES / "blocks.spice")
+    deck = retention.read_deck("h.spice", "n.spice", {"precharge"}, [], [0.5], 0.45, "read.dat", flat=True)
+    assert ".ic v(xtop.xc0_1_sn)=0.500000" in deck and ".xc0_1.sn" not in deck
+
+
 def test_read_deck_loads_only_usable_blocks():
     deck = retention.read_deck("h.spice", "n.spice", {"precharge", "column_io"}, [], [0.5, 0.6], 0.45, "read.dat")
     assert deck.count(" column_io") == 2 and " sense_amp" not in deck

@@ -132,30 +132,72 @@ def test_victim_pattern():
         stimulus.victim_one(8)
 
 
-# the margin, noise and bump decks name these cycles in their hold sources and measures
-@pytest.mark.parametrize("name, first, rows, written", [("margin", 3, [1, 0, 1, 0, 1], [0, 1]),
-                                                        ("noise", 3, [0, 1, None, None, 2, 3], [0, 1, 2, 3]),
-                                                        ("bump", 107, [0, 1, 2, 3], [0, 1, 2, 3])])
-def test_victim_reads_and_their_cycles(name, first, rows, written):
+# the reads of the sensing benches, by cycle and row, and the rows written
+@pytest.mark.parametrize("name, reads, written", [
+    ("margin", [(3, 0), (4, 1), (5, 0), (6, 1), (9, 0), (10, 1), (11, 0), (12, 1)], [0, 1]),
+    ("noise", [(3, 0), (4, 1), (7, 2), (8, 3)], [0, 1, 2, 3]),
+    ("bump", [(18, 7), (19, 2), (20, 3), (21, 0), (22, 1), (23, 4), (24, 5)], [0, 1, 2, 3, 4, 5, 7]),
+])
+def test_victim_reads_and_their_cycles(name, reads, written):
     cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
-    reads = [(index, cycle.row) for index, cycle in enumerate(cycle_list) if cycle.kind == "read"]
-    assert reads == [(first + offset, row) for offset, row in enumerate(rows) if row is not None]
+    assert [(index, cycle.row) for index, cycle in enumerate(cycle_list) if cycle.kind == "read"] == reads
     assert sorted({cycle.row for cycle in cycle_list if cycle.kind == "write"}) == written
+
+
+def measured_reads(name):
+    """(index among reads and writes, parity of GO, cycle) of each measured read."""
+    active = [cycle for cycle in stimulus.cycles(stimulus.SEQUENCES[name]()) if cycle.kind in ("read", "write")]
+    return [(index, index % 2, cycle) for index, cycle in enumerate(active) if cycle.kind == "read" and cycle.measured], active
 
 
 @pytest.mark.parametrize("name", ["margin", "noise", "bump"])
 def test_every_victim_read_follows_the_opposite_data(name):
-    active = [cycle for cycle in stimulus.cycles(stimulus.SEQUENCES[name]()) if cycle.kind in ("read", "write")]
-    for before, after in zip(active, active[1:]):
-        if after.kind == "read":
-            assert before.row < 8 and after.row < 8
-            assert column(before.word, 7) != column(after.word, 7)
+    reads, active = measured_reads(name)
+    for index, _, cycle in reads:
+        before = active[index - 1]
+        assert before.row < 8 and cycle.row < 8
+        assert column(before.word, 7) != column(cycle.word, 7)
+
+
+@pytest.mark.parametrize("name", ["margin", "noise", "bump"])
+def test_reads_of_one_data_share_the_edge_of_go(name):
+    reads, _ = measured_reads(name)
+    for data in (0, 1):
+        assert len({parity for _, parity, cycle in reads if column(cycle.word, 7) == data}) == 1
+
+
+@pytest.mark.parametrize("name", ["margin", "bump"])
+def test_one_signal_aggressed_and_reference_read_of_each_data(name):
+    reads, _ = measured_reads(name)
+    roles = sorted((column(cycle.word, 7), cycle.hold) for _, _, cycle in reads)
+    assert roles == sorted((data, hold) for data in (0, 1) for hold in stimulus.HOLDS)
+
+
+def test_margin_reads_one_cell_of_each_data():
+    reads, _ = measured_reads("margin")
+    assert {(column(cycle.word, 7), cycle.row) for _, _, cycle in reads} == {(1, 0), (0, 1)}
+
+
+def test_margin_holds_read_cells_that_an_active_read_restored():
+    # a written 1 depends on the level it overwrites, so the aggressed and reference reads take cells that an
+    # active read restored after the same writes
+    _, active = measured_reads("margin")
+    held = [index for index, cycle in enumerate(active) if cycle.kind == "read" and cycle.hold]
+    assert len(held) == 4
+    for index in held:
+        history = [cycle for cycle in active[:index] if cycle.row == active[index].row]
+        assert (history[-1].kind, history[-1].hold, history[-2].kind) == ("read", "", "write")
 
 
 def test_bump_idles_through_the_ramp():
     cycle_list = stimulus.cycles(stimulus.bump_sequence())
     last_write = max(index for index, cycle in enumerate(cycle_list) if cycle.kind == "write")
     first_read = min(index for index, cycle in enumerate(cycle_list) if cycle.kind == "read")
-    # the ramp runs from the start of the cycle after the last write for 1 us, 10 ns cycles
-    assert (first_read - last_write - 2) * 10 >= 1000
+    # the supply ramps over the idle cycles between the last write and the first read, 100 ns at 10 ns
+    assert (first_read - last_write - 1) * 10 == 100
     assert all(cycle.kind == "idle" for cycle in cycle_list[last_write + 1:first_read])
+
+
+def test_hold_is_checked():
+    with pytest.raises(ValueError, match="hold is one of"):
+        read(0, hold="neighbours")

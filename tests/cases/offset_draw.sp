@@ -17,7 +17,8 @@ xct bt vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcb bb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 vsaep saep_n 0 pwl(0 {vdd} 0.4n {vdd} 0.48n 0)
 vsaen saen 0 pwl(0 0 0.75n 0 0.83n {vdd})
-xdut bt bb saep_n saen vdd vss sense_amp
+vsar sar_n 0 pwl(0 {vdd} 0.9n {vdd} 0.98n 0)
+xdut bt bb saep_n saen sar_n vdd vss sense_amp
 
 .control
 set num_threads=1

@@ -62,9 +62,25 @@ def sample(points, time):
     return points[-1][1]
 
 
-def record(sign=-1, columns=("i(vdd)", "i(vblp)"), stop=None):
+# two block supplies sharing the VDD pulses, and an idle tail of 0.03 uA and 0.05 uA from 100 ns after the last cycle
+SHARES = (0.4, 0.6)
+IDLE_UA = (0.03, 0.05)
+TAIL_NS = 1200.0
+
+
+def scaled(points, factor, idle_ua=0.0, stop=None):
+    points = [(time, value * factor) for time, value in points]
+    if stop:
+        start = PERIOD / 2 + len(CYCLES) * PERIOD + 100.0
+        points += [(start, 0.0), (start + 1.0, -idle_ua * 1e-6), (stop, -idle_ua * 1e-6)]
+    return points
+
+
+def record(sign=-1, columns=("i(vdd)", "i(vblp)"), stop=None, blocks=False):
     stop = stop or PERIOD / 2 + len(CYCLES) * PERIOD
     waves = [clock_points(), [(0.0, VDD)], vdd_points(sign), vblp_points()]
+    if blocks:
+        waves[2:3] = [scaled(vdd_points(sign), share, idle, stop) for share, idle in zip(SHARES, IDLE_UA)]
     times = sorted({round(time, 6) for wave in waves for time, _ in wave if time <= stop} | {stop})
     names = ["time", "v(clk)", "v(vdd)", *columns]
     lines = [HEADER, " ".join(names)]
@@ -82,6 +98,9 @@ def main():
     (HERE / "flipped_vdd.txt").write_text(record(sign=1))
     (HERE / "no_vblp.txt").write_text(record(columns=("i(vdd)",)))
     (HERE / "truncated.txt").write_text(record(stop=68.0))
+    tail = PERIOD / 2 + len(CYCLES) * PERIOD + TAIL_NS
+    (HERE / "blocks.txt").write_text(record(columns=("i(vbuffer)", "i(vsense)", "i(vblp)"), stop=tail, blocks=True))
+    (HERE / "short_tail.txt").write_text(record(columns=("i(vbuffer)", "i(vsense)", "i(vblp)"), stop=tail - 400.0, blocks=True))
     lines = record().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
     (HERE / "garbled.txt").write_text("\n".join(lines) + "\n")

@@ -62,3 +62,28 @@ write_case("swapped", {"wlt2": [(2.5, -0.004)], "wlt3": [(1.5, 0.007)]})
 write_case("reference_only", {"wlt0": [(3.0, 0.006)]})
 write_case("truncated", {}, stop=42.0)
 write_case("garbled", {}, garble=True)
+
+
+def write_fall_case(name, lag=0.03, feedthrough=-0.010):
+    """Equal reads whose word lines fall lag ns apart, each with the fall's feedthrough on the differential."""
+    pulses = {"wlt0": [(10.0, 4.0)], "wlt1": [(20.0, 4.0)], "wlt2": [(30.0, 4.0 + lag)], "wlt3": [(40.0, 4.0 + lag)]}
+    lines = [HEADER, "time v(wlt0) v(wlt1) v(wlt2) v(wlt3) v(xarr.bt7) v(xarr.bb7)"]
+    # a 50 ps grid, 2 ps around each fall
+    falls = [rise + width for [(rise, width)] in pulses.values()]
+    fine = {round(fall + step * 0.002, 6) for fall in falls for step in range(-50, 151)}
+    for time in sorted({round(index * STEP, 6) for index in range(int(round(STOP / STEP)) + 1)} | fine):
+        levels = {line: word_line(time, pulses[line]) for line in pulses}
+        value = 0.0
+        for line, [(rise, width)] in pulses.items():
+            if rise <= time < rise + width + 1.0:
+                value += SIGNAL.get(line, 0.15 if line == "wlt0" else -0.2) * ramp(time, rise + EDGE, 1.0)
+                if time > rise + width:
+                    value += feedthrough * (1 - levels[line] / VDD)
+        words = [f"{levels[line]:.6f}" for line in ("wlt0", "wlt1", "wlt2", "wlt3")]
+        words += [f"{VBLP + value / 2:.9f}", f"{VBLP - value / 2:.9f}"]
+        lines.append(" ".join([f"{time * 1e-9:.6e}", *words]))
+    (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+# the aggressed reads' word lines fall 30 ps after the reference reads', with 10 mV of feedthrough over the fall
+write_fall_case("late_fall")
