@@ -1,6 +1,7 @@
 sense amplifier input offset by bisection, loaded and timed as in the column
 .include ../top/column.spice
 .include ../cells/dram_cell.spice
+.include ../cells/timer.spice
 
 * supplies
 vsup vdd 0 {vdd}
@@ -11,15 +12,24 @@ vpre blp 0 {vblp}
 vintop pt blp dc 0
 vinbot blp pb dc 0
 
-* timer
-* one read: go toggles at 1 ns, and the timer's own drivers give pre and the three enables
-vgo go_source 0 pwl(0 0 1n 0 1.05n {vdd})
-rgo go_source go 50
-vrd rd 0 {vdd}
-xtim go rd vss vss vss pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat vdd vss timer
+* enables
+* the timer's own drivers, fed with the timer's edges at ss, 1.62 V after go (pre falls at 0.65 ns, the pmos
+* pulse runs from 1.62 ns for 0.65 ns at -40 C and 0.53 ns at 85 C, taken here as 0.59 ns, saen rises at
+* 2.03 ns, sar_n falls at 2.36 ns, dlat rises at 2.70 ns); the timer itself would double this bench's cost,
+* and in a column testbench the offset's sigma moved by 0.2 mV between pulses of 0.65 and 0.9 ns
+vpre_in pre_in 0 pwl(0 0 1.60n 0 1.65n {vdd})
+xdpre pre_in pre vdd vss tm_drive
+vsp_in sp_in 0 pwl(0 0 2.57n 0 2.62n {vdd} 3.16n {vdd} 3.21n 0)
+xdsp sp_in saep_n vdd vss tm_drive
+vsn_in sn_in 0 pwl(0 {vdd} 2.98n {vdd} 3.03n 0)
+xdsn sn_in saen vdd vss tm_drive
+vsr_in sr_in 0 pwl(0 0 3.31n 0 3.36n {vdd})
+xdsr sr_in sar_n vdd vss tm_buf
+vdl_in dl_in 0 pwl(0 {vdd} 3.65n {vdd} 3.70n 0)
+xddl dl_in dlat vdd vss tm_drive
 
 * input switches
-* the timer's pre sets the split while the column's own precharge stays off, because its equalizer would short it
+* pre sets the split while the column's own precharge stays off, because its equalizer would short it
 xpt bt pre pt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb bb pre pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -35,14 +45,20 @@ xtop bt wl vdd vss offset_line
 xbot bb wl vdd vss offset_dummy_line
 
 * the other fifteen columns on the enables
-* gates of their enable devices, isolation devices and restore enables, and 3.7 um of metal 2 each
-xlps vdd saep_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3
-xlpi vss saep_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15
-xlns vss saen vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15
-xlrs vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15
+* gates of their enable, isolation and restore devices, of the precharge and the 32 dummy resets on pre, of
+* the column i/o's strobe on dlat, and 3.7 um of metal 2 each
+xlps vdd saep_n vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
+xlpi vss saep_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15
+xlns vss saen vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15
+xlrs vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15
+xlpr vss pre vss vss sky130_fd_pr__nfet_01v8 w=32.3 l=0.15
+xldn vss dlat vss vss sky130_fd_pr__nfet_01v8 w=25.2 l=0.15
+xldp vdd dlat vdd vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15
 clps saep_n 0 4f
 clns saen 0 4f
 clrs sar_n 0 4f
+clpr pre 0 4f
+cldl dlat 0 4f
 
 .subckt offset_line bl wl vdd vss
 * 4.0 fF of bit-line wiring from the extracted mat (signoff/mat.toml)
@@ -82,19 +98,17 @@ cwire bl vss 4f
 set num_threads=1
 save bt bb sar_n
 
-* decision: bt - bb 1 ns after the restore latch fires, when the lines have split by more than 0.5 V at ss;
-* the runs after the first stop there
+* decision: bt - bb 1 ns after the restore latch fires, when the lines have split by more than 0.5 V at ss
 * positive offset_mv: bt must start that much above bb to resolve high
 let low = -40m
 let high = 40m
 let step = 0
-let stop = 12n
 while step < 8
   let middle = (low + high) / 2
   let half = middle / 2
   alter vintop dc = $&half
   alter vinbot dc = $&half
-  tran 10p $&stop 0 50p
+  tran 10p 4.5n 0 50p
   let restore = -1
   meas tran restore when v(sar_n)=$&vhalf fall=1
   if restore < 0
@@ -107,9 +121,6 @@ while step < 8
   set run = $curplot
   setplot const
   let decision = {$run}.split
-  if step = 0
-    let stop = {$run}.at + 0.05n
-  end
   destroy all
   if decision > 0
     let high = middle
@@ -124,7 +135,7 @@ let offset_mv = 1000 * (low + high) / 2
 let half = (low - 0.5m) / 2
 alter vintop dc = $&half
 alter vinbot dc = $&half
-tran 10p $&stop 0 50p
+tran 10p 4.5n 0 50p
 let restore = -1
 meas tran restore when v(sar_n)=$&vhalf fall=1
 if restore < 0
@@ -141,7 +152,7 @@ destroy all
 let half = (high + 0.5m) / 2
 alter vintop dc = $&half
 alter vinbot dc = $&half
-tran 10p $&stop 0 50p
+tran 10p 4.5n 0 50p
 let restore = -1
 meas tran restore when v(sar_n)=$&vhalf fall=1
 if restore < 0

@@ -73,9 +73,9 @@ xbd0 wbn0 wlb0 vdd vss rd_driver
 * dummy word lines
 * the mat not addressed fires its dummy row, and dwlen takes it down once the restore starts
 xdtn mb dwlen dtn vdd vss rd_nand2
-xdtd dtn dwlt vdd vss rd_driver
+xdtd dtn dwlt vdd vss rd_dummy_driver
 xdbn mt dwlen dbn vdd vss rd_nand2
-xdbd dbn dwlb vdd vss rd_driver
+xdbd dbn dwlb vdd vss rd_dummy_driver
 .ends
 
 .subckt rd_inv a y vdd vss
@@ -101,7 +101,15 @@ xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps
 .ends
 
 .subckt rd_driver a y vdd vss
-* word line: 16 access gates and the metal-2 strap, about 45 fF; rises in about 0.15 ns at tt
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+* word line: 16 access gates and the metal-2 strap, about 45 fF; rises in about 0.2 ns at ss, -40 C, because
+* the charge sharing that the timer waits for only starts as the access devices turn on
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 pd=3.58 as=0.44 ps=3.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+.ends
+
+.subckt rd_dummy_driver a y vdd vss
+* the dummy row takes no charge that the read needs, so half the word-line driver: its feedthrough onto the
+* reference line is complete well before the pmos pulse
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
 .ends

@@ -154,17 +154,21 @@ core was run once at tt with a supply for each block.
      - The margin's noise term was the drop of the held-off victim's differential below its value
        at ``saep_n``, so coupling slower than the charge sharing was hidden.
      - serious
-     - Each margin draw deducts the noise measured as the noise bench measures it: the aggressed
-       read against a reference read with the neighbours held off, aligned at word-line rise.
-     - ``margin`` row; ``tests/test_margin_measure.py``.
+     - Each margin draw deducts the noise measured as the noise bench measures it: in one held read,
+       the victim (column 7, neighbours sensing) against a reference column that stores the same data
+       (column 11, held off with its neighbours 10 and 12), from the same word-line rise to where the
+       word line starts to fall. The noise bench is the same deck at every corner.
+     - ``margin`` and ``noise`` rows; ``tests/test_margin_measure.py``,
+       ``tests/test_noise_measure.py``.
    * - C4
      - The offset bench loaded the latch with a MIM capacitor and drove the enables with ideal
        edges; a failed bisection transient reused the old decision.
      - moderate
      - ``benches/offset.sp`` loads the latch with the column assembly (precharge, column I/O,
        sense-row wiring), a bit line of cells with the read cell on one side and the dummy cell on
-       the other, and the other columns' enable gates, and takes pre and the enables from the
-       timer itself; every transient must find the restore latch's release.
+       the other, and the other columns' enable gates, and drives pre and the enables through the
+       timer's own drivers with the timer's edges at ss; every transient must find the restore
+       latch's firing, and dout starts from one state in every transient.
      - ``offset`` and ``offset_mean`` rows.
    * - C5
      - CI took 203 CPU-minutes before the extracted mat, the reference reads, the model, the flow
@@ -172,7 +176,8 @@ core was run once at tt with a supply for each block.
      - serious
      - KLU and the trapezoidal rule in every bench but the energy bench; ``xtrtol`` in the
        co-simulated decks; the margin, noise and bump benches on the critical columns with the
-       rest of the array as loads; the bump ramp over 100 ns.
+       rest of the array as loads, in six operations a draw (C3); the bump ramp over 100 ns; the
+       offset bench without the timer's delay lines.
      - the CPU table in ``README.md``, from the CI run.
    * - C6
      - fs at -40 C and ff at 85 C and 1.62 V were never run.

@@ -51,8 +51,8 @@ Refresh energy over the limit
    put 3.46 pJ in the sense amplifiers, 1.55 pJ in the timer and 0.36 pJ in the decoder. Cause:
    the lvt pair's gates swung rail to rail with the bit lines, both lines rose in the PMOS phase
    before the latch decided, and the enables drove 200 fF each. Fix: the sense amplifier below,
-   enables and drivers sized for it, one VBLP tie a column and the dummy word line turned off
-   once the pair has decided. The energy bench gives 2.93 pJ at tt on the extracted mat.
+   enables and drivers sized for it, and the dummy word line turned off once the pair has
+   decided.
 
 Sense amplifier with the lines attached
    A first redesign kept the matched pair on the bit lines and only limited its common-source
@@ -91,6 +91,14 @@ Slow read of a 1 at ss, -40 C
    decode replica held two slow stages in front of the word line. Fix: an lvt input nfet with a
    minimum input pfet in the read gate, and plain inverters in the replica (access 4.75 ns in a
    register-driven copy of the core at ss_cold, schematic).
+
+One VBLP tie a column
+   To save charge drawn from VBLP at the start of precharge, one revision tied only BT to VBLP
+   and left BB to the equalizer. In the CI run 14 of the 80 margin draws missed and 8 read the
+   victim wrong: after a write at ss the latch's own nodes drained into BB through the
+   isolation device, and a minimum equalizer with a high threshold in that draw left BB 0.22 V
+   above VBLP after 3 ns of precharge (sample 4 at -40 C). Fix: a tie on each line again; three
+   of the failing draws then gave 68, 76 and 92 mV.
 
 Cost of the offset bench
    The offset bench with the column's loads and the timer first cost 66 CPU-seconds a draw.
@@ -193,3 +201,52 @@ Storage node of the extracted mat
    The retention bench stopped with "no such vector xtop.xc0_7.sn" on the extracted mat, whose
    flat netlist names the node ``xc0_7_sn``. Fix: the bench takes the name the netlist uses.
 
+Margin reference read with a different written level
+   The first margin bench with a reference read of the same row gave a noise of 7.0 mV for a 1 at
+   ss, -40 C, where the noise bench gave 3.6 mV. Cause: a written 1 depends on the level it
+   overwrites (0.735 V over 0 V, 0.763 V over a restored 1), so the two reads of one cell started
+   17 mV apart. Fix: the held reads read cells that an active read has just restored.
+
+Coarse steps in the sensing benches
+   At sf and 1.98 V, 100 ps steps gave a bump noise of 16.9 and 16.5 mV against 5.6 and 2.3 mV at
+   50 ps. Cause: the differential moves about 0.7 V/ns just after the word line rises, and two
+   separate reads landed on different time grids. Fix: the noise now comes from two columns of
+   the same read (below), which share one grid; at 100 ps the bump margin is within 1.6 mV of a
+   50 ps run.
+
+Word-line fall in the noise window
+   The reference read's word line fell 20 to 30 ps before the aggressed one, and the last
+   picoseconds of the window held the fall's feedthrough in one read only (10.5 mV of noise for a
+   0 at ss, where the difference stayed near 2 mV until then). Fix: the window ends where the word
+   line first drops below 90 % of the supply.
+
+Cost of the margin draws
+   The 80 margin draws took 144 CPU-minutes in CI, 1.8 minutes a draw. Cause: 12 operations a
+   draw, because the reference reads needed a second write and restore. Fix: column 11, which
+   stores the victim's data, is held off with columns 10 and 12 in the same read as the victim,
+   so a draw is six operations (62 CPU-seconds nominal). The same read removes what every column
+   sees alike: between two separate reference reads column 11 moved by up to 1.5 mV.
+
+Hold gate behind the timer
+   The margin's signal of a 1 read 28 mV high at ss, -40 C. Cause: the bench's hold gate was a
+   logic gate, so the held columns sensed 0.23 ns after the timer's lines while the signal was
+   still rising. Fix: transmission gates, which leave the held group 40 ps behind.
+
+Slow word line at ss, -40 C
+   The 40 margin draws at -40 C came down to 33 mV. Cause: the word-line driver had been made
+   smaller for energy, so the word line took 0.5 ns to rise and the charge sharing that the timer
+   waits for started late. Fix: a 1.5/4 um driver for the word lines and a 0.84/2 um driver for
+   the dummy word lines, which only cancel feedthrough (nominal margin 65 to 85 mV at ss_cold).
+
+Step collapse in the offset bench
+   With the timer replaced by its drivers, every offset transient stopped with "timestep too
+   small" on the word-line source. Cause: the load standing for the other columns' pre gates was
+   one nfet with drain and source on the VBLP source. Fix: its drain, source and body are on VSS.
+
+
+Retention read deck at ss, -40 C
+   At the corner crossings the retention bench read margins of 149 mV whatever the stored level
+   (0.47 to 0.62 V) at ss and -40 C, and so found no 30 mV level. Cause: the read deck carried
+   the hold deck's gmin of 1 fS; its operating point did not converge at -40 C (gmin and source
+   stepping failed) and the bit lines drifted to 0.63 V. Fix: only the hold deck lowers gmin;
+   the 2.5 ns read deck keeps the default, and reads 12.5 mV for a stored 0.47 V there.

@@ -11,12 +11,11 @@ import stimulus
 LAUNCH_NS = 0.771
 # a hold moves 1 ns before the CLK edge of its read, once the operation before has finished
 HOLD_LEAD_NS = 1.0
-CORE_SEQUENCES = ("margin", "noise", "bump")
-MEASURED_SEQUENCES = ("margin", "bump")
+CORE_SEQUENCES = ("margin", "bump")
 CORE_PINS = (["go", "rd", "wr"] + [f"ra{bit}" for bit in range(3, -1, -1)] + ["wm1", "wm0"]
              + [f"d{bit}" for bit in range(15, -1, -1)])
-HOLD_PINS = {"hold": ("victim", "group"), "nhold": ("group",)}
-ROLES = {"": "signal", "victim": "aggressed", "group": "reference"}
+HOLD_PIN = "hold"
+ROLES = {False: "signal", True: "held"}
 VICTIM_COLUMN = 7
 
 
@@ -45,9 +44,8 @@ def launches(cycle_list):
 
 
 def holds(cycle_list):
-    """Level of each hold pin in each cycle: high through the reads that hold its latches off."""
-    return {pin: [int(cycle.kind == "read" and cycle.hold in kinds) for cycle in cycle_list]
-            for pin, kinds in HOLD_PINS.items()}
+    """Level of the hold pin in each cycle: high through the held reads."""
+    return [int(cycle.kind == "read" and cycle.hold) for cycle in cycle_list]
 
 
 def points(values, period_ns, offset_ns):
@@ -84,9 +82,8 @@ def include_text(name, cycle_list, period_ns):
              f".param {' '.join(parameters)}"]
     for pin in CORE_PINS:
         lines += stimulus.source_lines(pin, points([state[pin] for state in levels], period_ns, LAUNCH_NS))
-    for pin, values in holds(cycle_list).items():
-        lines += stimulus.source_lines(pin, points(values, period_ns, -HOLD_LEAD_NS))
-        lines.append(f"c{pin} {pin} 0 {stimulus.PIN_LOAD}")
+    lines += stimulus.source_lines(HOLD_PIN, points(holds(cycle_list), period_ns, -HOLD_LEAD_NS))
+    lines.append(f"c{HOLD_PIN} {HOLD_PIN} 0 {stimulus.PIN_LOAD}")
     return "\n".join(lines) + "\n"
 
 
@@ -100,7 +97,7 @@ def reads_text(name, cycle_list, period_ns):
              f"period_ns {period_ns:g}",
              "# edge_ns row data role"]
     for index, cycle in enumerate(cycle_list):
-        if cycle.kind == "read" and cycle.measured:
+        if cycle.kind == "read":
             lines.append(f"{edge_ns(index, period_ns):g} {cycle.row} {stored_level(cycle)} {ROLES[cycle.hold]}")
     return "\n".join(lines) + "\n"
 
@@ -108,11 +105,9 @@ def reads_text(name, cycle_list, period_ns):
 def generate(name, folder, period_ns):
     cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
     folder.mkdir(parents=True, exist_ok=True)
-    written = [folder / f"{name}_core.inc"]
+    written = [folder / f"{name}_core.inc", folder / f"{name}.reads"]
     written[0].write_text(include_text(name, cycle_list, period_ns))
-    if name in MEASURED_SEQUENCES:
-        written.append(folder / f"{name}.reads")
-        written[1].write_text(reads_text(name, cycle_list, period_ns))
+    written[1].write_text(reads_text(name, cycle_list, period_ns))
     return written
 
 

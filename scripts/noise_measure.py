@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coupled noise on the victim's differential: an aggressed read less a reference read, aligned by word-line rise."""
+"""Coupled noise on the victim's differential: its change less a reference column's change in the same held read."""
 
 import argparse
 import sys
@@ -7,10 +7,44 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from function_check import CheckError, read_record, supply, value_at  # noqa: E402
+from function_check import CheckError, read_record, value_at  # noqa: E402
 
-
+DATA = (1, 0)
+ROLES = ("signal", "held")
 WINDOW_END = 0.9
+
+
+def read_reads(path):
+    """(period in seconds, {(data, role): (CLK edge in seconds, row)}) of a reads file from scripts/core_stimulus.py."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read the reads file: {error}") from None
+    period, reads = None, {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}: '{line.strip()}'"
+        try:
+            if words[0] == "period_ns" and len(words) == 2:
+                period = float(words[1]) * 1e-9
+                continue
+            if len(words) != 4:
+                raise ValueError
+            edge, row, data, role = float(words[0]) * 1e-9, int(words[1]), int(words[2]), words[3]
+        except ValueError:
+            raise CheckError(f"{where}: not 'edge_ns row data role'") from None
+        if data not in DATA or role not in ROLES:
+            raise CheckError(f"{where}: data is 1 or 0 and role one of {', '.join(ROLES)}")
+        if (data, role) in reads:
+            raise CheckError(f"{where}: a second {role} read of a stored {data}")
+        reads[data, role] = (edge, row)
+    if not period or period <= 0:
+        raise CheckError(f"{path}: no period_ns")
+    if missing := [f"{role} read of a stored {data}" for data in DATA for role in ROLES if (data, role) not in reads]:
+        raise CheckError(f"{path}: no {', no '.join(missing)}")
+    return period, reads
 
 
 def crossings(times, values, threshold, rising):
@@ -23,6 +57,10 @@ def crossings(times, values, threshold, rising):
     return edges
 
 
+def falls(times, values, threshold, start, stop):
+    return [time for time in crossings(times, values, threshold, rising=False) if start <= time < stop]
+
+
 def pulse(times, values, threshold, name, start=None, stop=None, end=None):
     """(rise, fall) of the last pulse of a word line that rises between start and stop, by default anywhere in the
     record: a write of the same row comes earlier in the record. The rise is taken at threshold, the fall where the
@@ -33,23 +71,19 @@ def pulse(times, values, threshold, name, start=None, stop=None, end=None):
         where = "" if start is None and stop is None else f" between {(start or 0) * 1e9:.3f} and {(stop or times[-1]) * 1e9:.3f} ns"
         raise CheckError(f"{name} never rises through {threshold:.3f} V{where}")
     level = threshold if end is None else end
-    falls = [time for time in crossings(times, values, level, rising=False) if time > rises[-1]]
-    if not falls:
+    later = [time for time in crossings(times, values, level, rising=False) if time > rises[-1]]
+    if not later:
         raise CheckError(f"{name} rises at {rises[-1] * 1e9:.3f} ns and does not fall below {level:.3f} V before the record ends")
-    return rises[-1], falls[0]
+    return rises[-1], later[0]
 
 
-def coupled(times, split, reference, aggressed):
-    """Largest |change of split in the aggressed window less that in the reference window|, each window a (rise,
-    fall) pair; both changes are taken from their own rise, over the shorter window."""
-    length = min(fall - rise for rise, fall in (reference, aggressed))
-    offsets = sorted({time - rise for rise, _ in (reference, aggressed) for time in times if rise <= time <= rise + length}
-                     | {0.0, length})
-
-    def change(rise, offset):
-        return value_at(times, split, rise + offset) - value_at(times, split, rise)
-
-    return max(abs(change(aggressed[0], offset) - change(reference[0], offset)) for offset in offsets)
+def paired_change(times, victim, reference, window):
+    """Largest |change of victim less change of reference| over window (rise, end), both changes from the rise."""
+    rise, end = window
+    instants = [rise, *(time for time in times if rise < time < end), end]
+    victim_start, reference_start = value_at(times, victim, rise), value_at(times, reference, rise)
+    return max(abs(value_at(times, victim, time) - victim_start - value_at(times, reference, time) + reference_start)
+               for time in instants)
 
 
 def columns(record, *names):
@@ -58,38 +92,71 @@ def columns(record, *names):
             raise CheckError(f"the record has no column {name}")
 
 
-def noise(record, reference, aggressed, positive, negative, vdd):
-    """Largest |change of the aggressed read's differential less the reference read's|, V, over the shorter window."""
-    columns(record, "time", reference, aggressed, positive, negative)
+def differential(record, positive, negative):
+    columns(record, positive, negative)
+    return [plus - minus for plus, minus in zip(record[positive], record[negative])]
+
+
+def held_noise(record, period, reads, names):
+    """{data: V} over each data's held read, in the window from the word line's rise through half the supply to
+    where it first falls below WINDOW_END of the supply."""
+    columns(record, "time", names.supply, names.strobe, names.reference_strobe)
     times = record["time"]
-    split = [plus - minus for plus, minus in zip(record[positive], record[negative])]
-    # the window closes where the earlier word line starts to fall: the two reads' falls differ by some tens of
-    # picoseconds, and the fall's feedthrough would read as noise in one of them only
-    windows = [pulse(times, record[name], vdd / 2, name, end=WINDOW_END * vdd) for name in (reference, aggressed)]
-    return coupled(times, split, *windows)
+    victim, reference = differential(record, *names.victim), differential(record, *names.reference)
+    result = {}
+    for data in DATA:
+        edge, row = reads[data, "held"]
+        vdd = value_at(times, record[names.supply], edge)
+
+        # both columns' lines must float
+        for strobe in dict.fromkeys((names.strobe, names.reference_strobe)):
+            if low := [time for time, value in zip(times, record[strobe]) if edge <= time < edge + period and value < vdd / 2]:
+                raise CheckError(f"{strobe} goes low in the held read of a stored {data} at {low[0] * 1e9:.3f} ns")
+
+        # sensing window, from the word line's rise to the start of its fall
+        line = names.word_line.format(row=row)
+        columns(record, line)
+        window = pulse(times, record[line], vdd / 2, line, edge, edge + period, WINDOW_END * vdd)
+        result[data] = paired_change(times, victim, reference, window)
+    return result
+
+
+RECORD = "wrdata file with time, the supply, the held group's strobe, the read rows' word lines and both columns' bit lines"
+
+
+def add_arguments(parser, record=RECORD):
+    parser.add_argument("record", type=Path, help=record)
+    parser.add_argument("reads", type=Path, help="reads file from scripts/core_stimulus.py")
+    parser.add_argument("--victim", nargs=2, default=["xarr.bt7", "xarr.bb7"], metavar=("POSITIVE", "NEGATIVE"))
+    parser.add_argument("--reference", nargs=2, default=["xarr.bt11", "xarr.bb11"], metavar=("POSITIVE", "NEGATIVE"),
+                        help="bit lines of a held column with the victim's data whose neighbours are held too")
+    parser.add_argument("--strobe", default="vsaep_n", help="the victim's own saep_n")
+    parser.add_argument("--reference-strobe", default="vsaep_n", help="the reference column's own saep_n")
+    parser.add_argument("--supply", default="vdd")
+    parser.add_argument("--word-line", default="wlt{row}")
+
+
+def lowered(options, *names):
+    for name in ("victim", "reference"):
+        setattr(options, name, [node.lower() for node in getattr(options, name)])
+    for name in ("strobe", "reference_strobe", "supply", "word_line", *names):
+        setattr(options, name, getattr(options, name).lower())
+    return options
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", type=Path, help="wrdata file with time, the word lines and the victim's bit lines")
-    parser.add_argument("--pair", nargs=3, action="append", required=True, metavar=("NAME", "REFERENCE", "AGGRESSED"),
-                        help="figure name and the word lines of the reference and the aggressed read")
-    parser.add_argument("--positive", default="xarr.bt7")
-    parser.add_argument("--negative", default="xarr.bb7")
-    parser.add_argument("--vdd", type=float, help="supply, V, when SIGNOFF_VDD is not set")
-    options = parser.parse_args(argv)
+    add_arguments(parser)
+    options = lowered(parser.parse_args(argv))
     try:
-        vdd = supply(options.vdd)
-        record = read_record(options.record)
-        figures = {name: 1000 * noise(record, reference.lower(), aggressed.lower(), options.positive.lower(),
-                                      options.negative.lower(), vdd)
-                   for name, reference, aggressed in options.pair}
+        period, reads = read_reads(options.reads)
+        noise = held_noise(read_record(options.record), period, reads, options)
     except CheckError as error:
         print(f"noise_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name}_mv = {value:.3f}")
-    print(f"noise_mv = {max(figures.values()):.3f}")
+    for data in DATA:
+        print(f"noise{data}_mv = {1000 * noise[data]:.3f}")
+    print(f"noise_mv = {1000 * max(noise.values()):.3f}")
     return 0
 
 

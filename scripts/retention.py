@@ -36,7 +36,9 @@ LEVEL_COLUMNS = (1, 3, 5, 7, 9, 11, 13)
 
 # ngspice puts gmin across every junction. Its default of 1 pS adds about 1.6 pA at the storage
 # node (three junctions), a third of the modelled leakage at ff and 85 C and more than all of it
-# at tt and 70 C, so it is lowered and the leakage is the model's own.
+# at tt and 70 C, so it is lowered in the hold deck and the leakage is the model's own. The read
+# deck keeps the default: it lasts 2.5 ns, and at ss and -40 C its operating point does not
+# converge with 1 fS (the bit lines then drifted to 0.63 V whatever the stored level).
 GMIN = 1e-15
 
 # blocks on a column, with the ports that the read deck drives
@@ -186,10 +188,11 @@ def mat_instance(name, bit_line, word_line, dummy, pre):
     return f"{name} {' '.join(ports)} {dummy} {pre} vblp vdd vss mat"
 
 
-def deck_head(title, header, netlist, includes=()):
+def deck_head(title, header, netlist, includes=(), gmin=None):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in includes]
-    lines += [f".option gmin={GMIN:g}", "", "* supplies", "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vref vblp 0 {vblp}"]
+    lines += [f".option gmin={gmin:g}"] if gmin is not None else []
+    lines += ["", "* supplies", "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vref vblp 0 {vblp}"]
     return lines
 
 
@@ -199,7 +202,7 @@ def hold_deck(header, netlist, record, flat=False):
     fall = rise + EDGE + RESTORE
     release = fall + EDGE + 1e-9
     node = f"v({storage_node('xtop', ROW, HOLD_COLUMN, flat)})"
-    lines = deck_head("* retention hold, written by scripts/retention.py", header, netlist)
+    lines = deck_head("* retention hold, written by scripts/retention.py", header, netlist, gmin=GMIN)
     lines += [
         "", "* mat", "* the other bit lines rest at 0 V and the other word lines stay low",
         mat_instance("xtop", lambda c: "bls" if c == HOLD_COLUMN else "vss", lambda r: "wls" if r == ROW else "vss",

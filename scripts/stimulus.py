@@ -15,10 +15,6 @@ COMMAND_PINS = (["rst_n", "cs", "we", "ref"] + [f"a{bit}" for bit in range(3, -1
                 + ["be1", "be0"] + [f"din{bit}" for bit in range(15, -1, -1)])
 
 
-# sense latches held off in a read: none, the victim column 7, or column 7 with its neighbours 6 and 8
-HOLDS = ("", "victim", "group")
-
-
 @dataclass(frozen=True)
 class Operation:
     kind: str
@@ -26,8 +22,7 @@ class Operation:
     data: int = 0
     be: int = 0b11
     ref: bool = False
-    hold: str = ""
-    measured: bool = True
+    hold: bool = False
 
 
 def write(row, data, be=0b11, ref=False):
@@ -36,12 +31,11 @@ def write(row, data, be=0b11, ref=False):
     return Operation("write", row, data, be, ref)
 
 
-def read(row, ref=False, hold="", measured=True):
+def read(row, ref=False, hold=False):
+    """hold keeps the sense latches of a bench's held group off for this read."""
     if not 0 <= row < ROWS:
         raise ValueError(f"read({row}) is out of range")
-    if hold not in HOLDS:
-        raise ValueError(f"read({row}, hold={hold!r}): hold is one of {', '.join(map(repr, HOLDS))}")
-    return Operation("read", row, ref=ref, hold=hold, measured=measured)
+    return Operation("read", row, ref=ref, hold=bool(hold))
 
 
 def idle(ref=False):
@@ -104,7 +98,7 @@ def short_sequence():
 
 
 def victim_one(row):
-    """Top-mat word that stores 1 in column 7 on even rows, with columns 6 and 8 opposite."""
+    """Top-mat word that stores 1 in column 7 (and in every odd column) on even rows, 0 in the even columns."""
     if not 0 <= row < ROWS // 2:
         raise ValueError(f"victim_one({row}): the victim is in the top mat")
     return checkerboard(row) ^ 0xFFFF
@@ -114,40 +108,26 @@ def victim_writes(rows=range(4)):
     return [write(row, victim_one(row)) for row in rows]
 
 
+def victim_reads():
+    # the signal reads restore the cells, so the held reads take cells that an active read has just restored (a
+    # written 1 depends on the level it overwrites), and every read of one data falls on the same edge of GO
+    return [read(0), read(1), read(0, hold=True), read(1, hold=True)]
+
+
 def margin_sequence():
-    # each block writes a stored 1 (row 0) and a stored 0 (row 1) of column 7, reads both with every latch active,
-    # then held. A written 1 depends on the level it overwrites, so the held reads take cells that an active read
-    # has just restored. The first block's active reads are the signal reads; six operations a block keep every
-    # read of one data on the same edge of GO
-    def block(hold, measured):
-        return victim_writes([0, 1]) + [read(0, measured=measured), read(1, measured=measured),
-                                        read(0, hold=hold), read(1, hold=hold)]
-
-    return block("victim", True) + block("group", False)
-
-
-def noise_sequence():
-    # both pairs follow the same writes on the same edges of GO, so the victim's floating latch and the timer's
-    # word-line width are the same in the reference and the aggressed read
-    return (victim_writes([0, 1]) + [read(0, hold="group"), read(1, hold="group")]
-            + victim_writes([2, 3]) + [read(2, hold="victim"), read(3, hold="victim")])
+    return victim_writes([0, 1]) + victim_reads()
 
 
 BUMP_IDLE_CYCLES = 10
 
 
 def bump_sequence():
-    # every cell read is written before the supply ramp, which takes the idle cycles (100 ns at 10 ns). Row 7 is
-    # read first and the signal reads sit between the aggressed and the reference reads, so that both of those
-    # follow an active read of the opposite data
-    written = victim_writes([7, 0, 1, 2, 3, 4, 5])
-    reads = [read(7, measured=False), read(2, hold="victim"), read(3, hold="victim"), read(0), read(1),
-             read(4, hold="group"), read(5, hold="group")]
-    return written + [idle()] * BUMP_IDLE_CYCLES + reads
+    # the supply ramps over the idle cycles after the writes, 100 ns at 10 ns
+    return victim_writes([0, 1]) + [idle()] * BUMP_IDLE_CYCLES + victim_reads()
 
 
 SEQUENCES = {"function": function_sequence, "access": access_sequence, "short": short_sequence,
-             "energy": energy_sequence, "margin": margin_sequence, "noise": noise_sequence, "bump": bump_sequence}
+             "energy": energy_sequence, "margin": margin_sequence, "bump": bump_sequence}
 
 
 # cycles
@@ -158,8 +138,7 @@ class Cycle:
     kind: str
     row: object = None
     word: object = None
-    hold: str = ""
-    measured: bool = True
+    hold: bool = False
 
 
 def cycles(operations):
@@ -199,8 +178,7 @@ def cycles(operations):
             if None in stored:
                 raise ValueError(f"read of row {operation.row} before both its bytes were written")
             word = stored[1] << 8 | stored[0]
-        result.append(Cycle(dict(levels), operation.kind, operation.row, word, operation.hold,
-                            operation.measured))
+        result.append(Cycle(dict(levels), operation.kind, operation.row, word, operation.hold))
     return result
 
 

@@ -54,30 +54,27 @@ def test_launches_follow_each_clock_edge(generated, name):
 
 
 @pytest.mark.parametrize("name", core_stimulus.CORE_SEQUENCES)
-def test_holds_cover_their_reads_only(generated, name):
+def test_hold_covers_the_held_reads_only(generated, name):
     cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
     found, _ = waves((generated / f"{name}_core.inc").read_text())
+    assert "nhold" not in found
     for index, cycle in enumerate(cycle_list[1:-1], 1):
         # from just after the hold edge that leads this cycle's CLK edge to just before the next one
         for time in ((index - 0.5) * 10 - 0.9, (index + 0.5) * 10 - 1.1):
-            victim = level_at(found["hold"], time)
-            group = level_at(found["nhold"], time)
-            assert victim == int(cycle.kind == "read" and cycle.hold in ("victim", "group")), (index, time)
-            assert group == int(cycle.kind == "read" and cycle.hold == "group"), (index, time)
+            assert level_at(found["hold"], time) == int(cycle.kind == "read" and cycle.hold), (index, time)
 
 
-@pytest.mark.parametrize("name", core_stimulus.MEASURED_SEQUENCES)
-def test_reads_file_names_each_measured_read(generated, name):
+@pytest.mark.parametrize("name", core_stimulus.CORE_SEQUENCES)
+def test_reads_file_names_each_read(generated, name):
     lines = (generated / f"{name}.reads").read_text().splitlines()
     assert lines[1] == "period_ns 10"
     listed = [line.split() for line in lines if line[0].isdigit()]
     cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
-    expected = [[f"{(index - 0.5) * 10:g}", str(cycle.row), str(cycle.word >> 7 & 1),
-                 {"": "signal", "victim": "aggressed", "group": "reference"}[cycle.hold]]
-                for index, cycle in enumerate(cycle_list) if cycle.kind == "read" and cycle.measured]
+    expected = [[f"{(index - 0.5) * 10:g}", str(cycle.row), str(cycle.word >> 7 & 1), "held" if cycle.hold else "signal"]
+                for index, cycle in enumerate(cycle_list) if cycle.kind == "read"]
     assert listed == expected
     assert sorted((data, role) for _, _, data, role in listed) == sorted(
-        (data, role) for data in "01" for role in ("signal", "aggressed", "reference"))
+        (data, role) for data in "01" for role in ("signal", "held"))
 
 
 def test_bump_ramps_over_its_idle_cycles(generated):

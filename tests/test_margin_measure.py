@@ -22,7 +22,9 @@ def figures(text):
 @pytest.mark.parametrize("record, expected", [
     ("clean", {"signal1_mv": 150, "signal0_mv": 200, "noise1_mv": 7, "noise0_mv": 4, "margin_mv": 143}),
     ("zero_worse", {"signal1_mv": 250, "signal0_mv": 120, "noise1_mv": 7, "noise0_mv": 4, "margin_mv": 116}),
-    ("noise_decides", {"signal1_mv": 150, "signal0_mv": 150, "noise1_mv": 4, "noise0_mv": 9, "margin_mv": 141}),
+    ("noise0_worse", {"signal1_mv": 150, "signal0_mv": 150, "noise1_mv": 4, "noise0_mv": 9, "margin_mv": 141}),
+    ("noise1_worse", {"signal1_mv": 150, "signal0_mv": 150, "noise1_mv": 9, "noise0_mv": 4, "margin_mv": 141}),
+    ("reference_moves", {"signal1_mv": 150, "signal0_mv": 200, "noise1_mv": 11, "noise0_mv": 0, "margin_mv": 139}),
 ])
 def test_known_margin(record, expected, capsys):
     assert run(record) == 0
@@ -42,13 +44,13 @@ def test_wrong_dout_clears_read_ok(capsys):
 
 
 @pytest.mark.parametrize("record, reads, message", [
-    ("victim_fired", "case", "falls in the aggressed read"),
-    ("truncated", "case", "does not fall"),
+    ("victim_fired", "case", "vsaep_n goes low in the held read of a stored 1"),
+    ("unsensed", "case", "does not fall in the signal read of a stored 1"),
+    ("truncated", "case", "does not fall below"),
     ("garbled", "case", "not a number"),
     ("absent", "case", "cannot read the record"),
-    ("clean", "no_reference", "no reference read of a stored 1"),
+    ("clean", "no_signal", "no signal read of a stored 1, no signal read of a stored 0"),
     ("clean", "second_signal", "a second signal read"),
-    ("clean", "garbled", "not 'edge_ns row data role'"),
     ("clean", "absent", "cannot read the reads file"),
 ])
 def test_bad_input_fails(record, reads, message, capsys):
@@ -57,11 +59,9 @@ def test_bad_input_fails(record, reads, message, capsys):
     assert message in captured.err and "margin_mv" not in captured.out
 
 
-def test_missing_column_fails(capsys):
-    assert run("clean", "case", "--dout", "dout6") == 1
-    assert "dout6" in capsys.readouterr().err
-
-
-def test_strobe_that_never_falls_fails(capsys):
-    assert run("clean", "case", "--strobe", "wlt1") == 1
-    assert "does not fall in the signal read" in capsys.readouterr().err
+@pytest.mark.parametrize("option", [["--dout", "dout6"], ["--reference", "xarr.bt12", "xarr.bb12"],
+                                    ["--level", "xarr.xmt.xc{row}_8_sn"]])
+def test_missing_column_fails(option, capsys):
+    assert run("clean", "case", *option) == 1
+    err = capsys.readouterr().err
+    assert "the record has no column" in err and option[1].format(row=0) in err

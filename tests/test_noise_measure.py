@@ -1,4 +1,5 @@
 import sys
+from argparse import Namespace
 from pathlib import Path
 
 import pytest
@@ -9,67 +10,78 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import noise_measure  # noqa: E402
 
 CASES = ROOT / "tests/cases/noise_measure"
-PAIRS = ["--pair", "noise1", "wlt0", "wlt2", "--pair", "noise0", "wlt1", "wlt3"]
 
 
-def run(name, *extra):
-    return noise_measure.main([str(CASES / f"{name}.txt"), *PAIRS, *extra])
+def run(record, reads="case", *extra):
+    return noise_measure.main([str(CASES / f"{record}.txt"), str(CASES / f"{reads}.reads"), *extra])
 
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
-@pytest.fixture(autouse=True)
-def no_corner(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-
-
-@pytest.mark.parametrize("name, noise1, noise0", [("clean", 7.0, 4.0), ("swapped", 4.0, 7.0), ("reference_only", 6.0, 0.0)])
-def test_known_noise(name, noise1, noise0, capsys):
-    assert run(name, "--vdd", "1.8") == 0
+@pytest.mark.parametrize("record, noise1, noise0", [
+    ("clean", 7.0, 4.0),
+    ("swapped", 4.0, 7.0),
+    ("reference_only", 6.0, 0.0),
+    ("both_move", 0.0, 6.0),
+])
+def test_known_noise(record, noise1, noise0, capsys):
+    assert run(record) == 0
     found = figures(capsys.readouterr().out)
+    assert list(found) == ["noise1_mv", "noise0_mv", "noise_mv"]
     assert found["noise1_mv"] == pytest.approx(noise1, abs=0.01)
     assert found["noise0_mv"] == pytest.approx(noise0, abs=0.01)
     assert found["noise_mv"] == pytest.approx(max(noise1, noise0), abs=0.01)
 
 
-def test_supply_from_the_corner(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert run("clean") == 0
-    assert figures(capsys.readouterr().out)["noise_mv"] == pytest.approx(7.0, abs=0.01)
-
-
-def test_window_closes_before_the_word_line_falls():
-    # the window ends where the earlier word line drops to 90 % of vdd, so only the first 10 % of the earlier
-    # fall's 10 mV feedthrough is left; a window to the 50 % point would read 3 mV
+def test_window_closes_as_the_word_line_starts_to_fall():
+    # the window ends where the word line drops to 90 % of vdd, so a tenth of the victim's 10 mV of feedthrough
+    # over the fall is left; a window to the 50 % point would read 5 mV
+    names = noise_measure.lowered(Namespace(victim=["xarr.bt7", "xarr.bb7"], reference=["xarr.bt11", "xarr.bb11"],
+                                            strobe="vsaep_n", reference_strobe="vsaep_n", supply="vdd",
+                                            word_line="wlt{row}"))
     record = noise_measure.read_record(CASES / "late_fall.txt")
-    assert 1000 * noise_measure.noise(record, "wlt0", "wlt2", "xarr.bt7", "xarr.bb7", 1.8) == pytest.approx(1.0, abs=0.05)
+    period, reads = noise_measure.read_reads(CASES / "case.reads")
+    noise = noise_measure.held_noise(record, period, reads, names)
+    assert {data: 1000 * value for data, value in noise.items()} == pytest.approx({1: 1.0, 0: 1.0}, abs=0.05)
 
 
-def test_aligned_by_rise_not_by_fall():
-    # the aggressed pulses are 0.4 ns longer, so aligning by their fall would leave 60 mV of charge sharing
-    record = noise_measure.read_record(CASES / "clean.txt")
-    assert 1000 * noise_measure.noise(record, "wlt0", "wlt2", "xarr.bt7", "xarr.bb7", 1.8) == pytest.approx(7.0, abs=0.01)
+def test_paired_change_is_taken_from_the_rise_to_the_window_end():
+    # 3 less 1 at 3.5; from the record's start, past the window's end or with the reference added it would be 3 or 4
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    victim = [4.0, 5.0, 6.0, 7.0, 9.0]
+    reference = [-1.0, -1.0, -0.5, 0.0, 0.0]
+    assert noise_measure.paired_change(times, victim, reference, (1.0, 3.5)) == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("name, message", [("truncated", "does not fall"), ("garbled", "not a number"), ("absent", "cannot read")])
-def test_bad_record_fails(name, message, capsys):
-    assert run(name, "--vdd", "1.8") == 1
+@pytest.mark.parametrize("record, reads, message", [
+    ("victim_fired", "case", "vsaep_n goes low in the held read of a stored 0"),
+    ("truncated", "case", "does not fall"),
+    ("garbled", "case", "not a number"),
+    ("absent", "case", "cannot read the record"),
+    ("clean", "no_held", "no held read of a stored 1, no held read of a stored 0"),
+    ("clean", "second_held", "a second held read"),
+    ("clean", "garbled", "not 'edge_ns row data role'"),
+    ("clean", "aggressed", "role one of signal, held"),
+    ("clean", "absent", "cannot read the reads file"),
+])
+def test_bad_input_fails(record, reads, message, capsys):
+    assert run(record, reads) == 1
     captured = capsys.readouterr()
     assert message in captured.err and "noise_mv" not in captured.out
 
 
-def test_missing_column_fails(capsys):
-    assert run("clean", "--vdd", "1.8", "--positive", "xarr.bt8") == 1
-    assert "xarr.bt8" in capsys.readouterr().err
+def test_reference_latch_that_fires_fails(capsys):
+    assert run("reference_fired") == 0
+    capsys.readouterr()
+    assert run("reference_fired", "case", "--reference-strobe", "rsaep_n") == 1
+    assert "rsaep_n goes low in the held read of a stored 1" in capsys.readouterr().err
 
 
-def test_missing_supply_fails(capsys):
-    assert run("clean") == 1
-    assert "SIGNOFF_VDD" in capsys.readouterr().err
-
-
-def test_word_line_that_never_rises_fails(capsys):
-    assert run("clean", "--vdd", "4.0") == 1
-    assert "never rises" in capsys.readouterr().err
+@pytest.mark.parametrize("option", [["--reference", "xarr.bt12", "xarr.bb12"], ["--victim", "xarr.bt6", "xarr.bb7"],
+                                    ["--word-line", "wlb{row}"], ["--supply", "vdd_io"]])
+def test_missing_column_fails(option, capsys):
+    assert run("clean", "case", *option) == 1
+    err = capsys.readouterr().err
+    assert "the record has no column" in err and option[1].format(row=0) in err

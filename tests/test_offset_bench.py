@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
-CELLS = ["precharge", "sense_amp", "column_io", "timer"]
+CELLS = ["precharge", "sense_amp", "column_io"]
 HEADER = """.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option reltol=1e-3 method=trap klu
 .temp 25

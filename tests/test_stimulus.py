@@ -127,16 +127,18 @@ def column(word, bit):
 def test_victim_pattern():
     words = [stimulus.victim_one(row) for row in range(4)]
     assert [column(word, 7) for word in words] == [1, 0, 1, 0]
-    assert all(column(word, 6) != column(word, 7) and column(word, 8) != column(word, 7) for word in words)
+    for word in words:
+        # the reference column 11 stores the victim's data, and both have opposite neighbours
+        assert column(word, 11) == column(word, 7)
+        assert all(column(word, bit) != column(word, 7) for bit in (6, 8, 10, 12))
     with pytest.raises(ValueError, match="top mat"):
         stimulus.victim_one(8)
 
 
 # the reads of the sensing benches, by cycle and row, and the rows written
 @pytest.mark.parametrize("name, reads, written", [
-    ("margin", [(3, 0), (4, 1), (5, 0), (6, 1), (9, 0), (10, 1), (11, 0), (12, 1)], [0, 1]),
-    ("noise", [(3, 0), (4, 1), (7, 2), (8, 3)], [0, 1, 2, 3]),
-    ("bump", [(18, 7), (19, 2), (20, 3), (21, 0), (22, 1), (23, 4), (24, 5)], [0, 1, 2, 3, 4, 5, 7]),
+    ("margin", [(3, 0), (4, 1), (5, 0), (6, 1)], [0, 1]),
+    ("bump", [(13, 0), (14, 1), (15, 0), (16, 1)], [0, 1]),
 ])
 def test_victim_reads_and_their_cycles(name, reads, written):
     cycle_list = stimulus.cycles(stimulus.SEQUENCES[name]())
@@ -144,49 +146,46 @@ def test_victim_reads_and_their_cycles(name, reads, written):
     assert sorted({cycle.row for cycle in cycle_list if cycle.kind == "write"}) == written
 
 
-def measured_reads(name):
-    """(index among reads and writes, parity of GO, cycle) of each measured read."""
+def victim_reads(name):
+    """(index among reads and writes, parity of GO, cycle) of each read, and the reads and writes."""
     active = [cycle for cycle in stimulus.cycles(stimulus.SEQUENCES[name]()) if cycle.kind in ("read", "write")]
-    return [(index, index % 2, cycle) for index, cycle in enumerate(active) if cycle.kind == "read" and cycle.measured], active
+    return [(index, index % 2, cycle) for index, cycle in enumerate(active) if cycle.kind == "read"], active
 
 
-@pytest.mark.parametrize("name", ["margin", "noise", "bump"])
+@pytest.mark.parametrize("name", ["margin", "bump"])
 def test_every_victim_read_follows_the_opposite_data(name):
-    reads, active = measured_reads(name)
+    reads, active = victim_reads(name)
     for index, _, cycle in reads:
         before = active[index - 1]
         assert before.row < 8 and cycle.row < 8
         assert column(before.word, 7) != column(cycle.word, 7)
 
 
-@pytest.mark.parametrize("name", ["margin", "noise", "bump"])
+@pytest.mark.parametrize("name", ["margin", "bump"])
 def test_reads_of_one_data_share_the_edge_of_go(name):
-    reads, _ = measured_reads(name)
+    reads, _ = victim_reads(name)
     for data in (0, 1):
         assert len({parity for _, parity, cycle in reads if column(cycle.word, 7) == data}) == 1
 
 
 @pytest.mark.parametrize("name", ["margin", "bump"])
-def test_one_signal_aggressed_and_reference_read_of_each_data(name):
-    reads, _ = measured_reads(name)
+def test_one_signal_and_one_held_read_of_each_data(name):
+    reads, _ = victim_reads(name)
     roles = sorted((column(cycle.word, 7), cycle.hold) for _, _, cycle in reads)
-    assert roles == sorted((data, hold) for data in (0, 1) for hold in stimulus.HOLDS)
-
-
-def test_margin_reads_one_cell_of_each_data():
-    reads, _ = measured_reads("margin")
+    assert roles == sorted((data, hold) for data in (0, 1) for hold in (False, True))
     assert {(column(cycle.word, 7), cycle.row) for _, _, cycle in reads} == {(1, 0), (0, 1)}
 
 
-def test_margin_holds_read_cells_that_an_active_read_restored():
-    # a written 1 depends on the level it overwrites, so the aggressed and reference reads take cells that an
-    # active read restored after the same writes
-    _, active = measured_reads("margin")
+@pytest.mark.parametrize("name", ["margin", "bump"])
+def test_held_reads_take_cells_that_an_active_read_restored(name):
+    # a written 1 depends on the level it overwrites, so the held reads take cells that an active read restored
+    # after the writes
+    _, active = victim_reads(name)
     held = [index for index, cycle in enumerate(active) if cycle.kind == "read" and cycle.hold]
-    assert len(held) == 4
+    assert len(held) == 2
     for index in held:
         history = [cycle for cycle in active[:index] if cycle.row == active[index].row]
-        assert (history[-1].kind, history[-1].hold, history[-2].kind) == ("read", "", "write")
+        assert [(cycle.kind, cycle.hold) for cycle in history] == [("write", False), ("read", False)]
 
 
 def test_bump_idles_through_the_ramp():
@@ -198,6 +197,9 @@ def test_bump_idles_through_the_ramp():
     assert all(cycle.kind == "idle" for cycle in cycle_list[last_write + 1:first_read])
 
 
-def test_hold_is_checked():
-    with pytest.raises(ValueError, match="hold is one of"):
-        read(0, hold="neighbours")
+def test_bump_reads_as_the_margin_does():
+    def reads(name):
+        return [(cycle.row, cycle.word, cycle.hold) for cycle in stimulus.cycles(stimulus.SEQUENCES[name]())
+                if cycle.kind == "read"]
+
+    assert reads("bump") == reads("margin")

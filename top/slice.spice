@@ -1,20 +1,25 @@
 * dram_slice
 .include core.spice
 
-* array with live columns 5 to 9
-* the other eleven columns keep only their precharge, so their lines precharge and float as in the macro, and a
+* array with live columns 5 to 12
+* the other eight columns keep only their precharge, so their lines precharge and float as in the macro, and a
 * column_load puts their latch's and column i/o's gates on the shared lines; they have no DOUT
-.subckt dram_slice wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb pre saep_n saen sar_n vsaep_n vsaen vsar_n nsaep_n nsaen nsar_n wen1 wen0 dlat db15 db14 db13 db12 db11 db10 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 dout9 dout8 dout7 dout6 dout5 vblp vdd vss
+.subckt dram_slice wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb pre saep_n saen sar_n vsaep_n vsaen vsar_n nsaep_n nsaen nsar_n wen1 wen0 dlat db15 db14 db13 db12 db11 db10 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 vblp vdd vss
 
 xmt bt15 bt14 bt13 bt12 bt11 bt10 bt9 bt8 bt7 bt6 bt5 bt4 bt3 bt2 bt1 bt0 wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 dwlt pre vblp vdd vss mat
 xmb bb15 bb14 bb13 bb12 bb11 bb10 bb9 bb8 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlb pre vblp vdd vss mat
 
 * live columns
+* the held group (7, and 11 with its neighbours 10 and 12) takes the v enables, the victim's neighbours 6 and 8
+* the n enables
 xc5 bt5 bb5 pre vblp saep_n saen sar_n db5 wen0 dlat dout5 vdd vss column
 xc6 bt6 bb6 pre vblp nsaep_n nsaen nsar_n db6 wen0 dlat dout6 vdd vss column
 xc7 bt7 bb7 pre vblp vsaep_n vsaen vsar_n db7 wen0 dlat dout7 vdd vss column
 xc8 bt8 bb8 pre vblp nsaep_n nsaen nsar_n db8 wen1 dlat dout8 vdd vss column
 xc9 bt9 bb9 pre vblp saep_n saen sar_n db9 wen1 dlat dout9 vdd vss column
+xc10 bt10 bb10 pre vblp vsaep_n vsaen vsar_n db10 wen1 dlat dout10 vdd vss column
+xc11 bt11 bb11 pre vblp vsaep_n vsaen vsar_n db11 wen1 dlat dout11 vdd vss column
+xc12 bt12 bb12 pre vblp vsaep_n vsaen vsar_n db12 wen1 dlat dout12 vdd vss column
 
 * precharged columns
 xp0 bt0 bb0 pre vblp vdd vss precharge
@@ -22,9 +27,6 @@ xp1 bt1 bb1 pre vblp vdd vss precharge
 xp2 bt2 bb2 pre vblp vdd vss precharge
 xp3 bt3 bb3 pre vblp vdd vss precharge
 xp4 bt4 bb4 pre vblp vdd vss precharge
-xp10 bt10 bb10 pre vblp vdd vss precharge
-xp11 bt11 bb11 pre vblp vdd vss precharge
-xp12 bt12 bb12 pre vblp vdd vss precharge
 xp13 bt13 bb13 pre vblp vdd vss precharge
 xp14 bt14 bb14 pre vblp vdd vss precharge
 xp15 bt15 bb15 pre vblp vdd vss precharge
@@ -35,9 +37,6 @@ xl1 pre saep_n saen sar_n db1 wen0 dlat vdd vss column_load
 xl2 pre saep_n saen sar_n db2 wen0 dlat vdd vss column_load
 xl3 pre saep_n saen sar_n db3 wen0 dlat vdd vss column_load
 xl4 pre saep_n saen sar_n db4 wen0 dlat vdd vss column_load
-xl10 pre saep_n saen sar_n db10 wen1 dlat vdd vss column_load
-xl11 pre saep_n saen sar_n db11 wen1 dlat vdd vss column_load
-xl12 pre saep_n saen sar_n db12 wen1 dlat vdd vss column_load
 xl13 pre saep_n saen sar_n db13 wen1 dlat vdd vss column_load
 xl14 pre saep_n saen sar_n db14 wen1 dlat vdd vss column_load
 xl15 pre saep_n saen sar_n db15 wen1 dlat vdd vss column_load
@@ -89,8 +88,8 @@ ccbb14 bb14 bb15 0.036f
 * saep_n: both isolation devices and the common-source pfet
 xiso vss saep_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0 as=0 pd=0 ps=0
 xsrc vdd saep_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0
-xnsrc vss saen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0 as=0 pd=0 ps=0
-xrsrc vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+xnsrc vss saen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0 as=0 pd=0 ps=0
+xrsrc vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0 as=0 pd=0 ps=0
 
 * column i/o
 * din: the write complement inverter; dlat: strobe inverter, read gate and keeper

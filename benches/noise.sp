@@ -1,44 +1,0 @@
-* noise: coupled noise on column 7 with its latch held off, checkerboard aggressors against a reference read
-.include ../top/slice.spice
-.include hold_gate.spice
-.include stim/noise_core.inc
-
-* supplies
-vdd vdd 0 {vdd}
-vblp vblp 0 {vblp}
-
-* register-side pins
-* sources at the sequencer's launch times; the function and access benches run the sequencer itself
-
-* control and array
-* columns 5 to 9 are live, the rest are loads (top/slice.spice)
-xctl go rd wr ra3 ra2 ra1 ra0 wm1 wm0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb
-+ pre wlen saep_n saen sar_n wen1 wen0 dlat db15 db14 db13 db12 db11 db10 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 vdd 0 dram_control
-xarr wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb
-+ pre saep_n saen sar_n vsaep_n vsaen vsar_n nsaep_n nsaen nsar_n wen1 wen0 dlat db15 db14 db13 db12 db11 db10 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
-+ dout9 dout8 dout7 dout6 dout5 vblp vdd 0 dram_slice
-
-* sense enables of the victim and its neighbours
-* the victim is held off in every read, the neighbours only in the reference reads of rows 0 and 1
-xgv saep_n saen sar_n hold vsaep_n vsaen vsar_n vdd 0 hold_gate
-xgn saep_n saen sar_n nhold nsaep_n nsaen nsar_n vdd 0 hold_gate
-
-* output pin loads
-cdout9 dout9 0 10f
-cdout8 dout8 0 10f
-cdout7 dout7 0 10f
-cdout6 dout6 0 10f
-cdout5 dout5 0 10f
-
-.tran 50p {stim_stop}
-
-.control
-set num_threads=1
-save v(wlt0) v(wlt1) v(wlt2) v(wlt3) v(xarr.bt7) v(xarr.bb7)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt v(wlt0) v(wlt1) v(wlt2) v(wlt3) v(xarr.bt7) v(xarr.bb7)
-.endc
-.end
