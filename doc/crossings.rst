@@ -133,14 +133,15 @@ What the run shows
   did not converge at ss and -40 C (see ``doc/failures.rst``); it was mended and the retention row
   was rerun at all five crossings with the mended script.
 * The nominal offset decision is at the bench's half-step (0.16 mV) or its next (0.47 mV) in
-  every corner; the offset row itself is a mismatch figure and is judged in CI at ss_cold and
-  ff_hot with 96 draws.
+  every corner; the offset row itself is a mismatch figure and is judged in CI at ss, 1.62 V,
+  with 100 draws at -40 C and 100 at 85 C.
 
 What was not run here
 ---------------------
 
 * Mismatch draws at the crossings: each figure above is one nominal run.
-* The function bench (every word, two patterns) and the energy bench at the crossings: the
+* The function bench (every word, two patterns) and the energy bench at the crossings (CI runs
+  both at the five corners of the lock, see the README): the
   function bench is the longest of the project, and the crossings ask for the shortest bench of
   each block. The read and write paths of every block are in the margin bench.
 * The sequencer: it is not built yet (``signoff/pending``).

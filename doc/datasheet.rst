@@ -3,8 +3,9 @@ fringe-shield datasheet
 
 fringe-shield is a 256-bit embedded DRAM macro (16 words of 16 bits) on SKY130 for an
 accelerator's scratchpad. Every figure below names the run that made it and whether it comes
-from the schematic, an extracted layout or the model. The mat is not drawn yet, so every
-figure here is from the schematic with estimated wire loads.
+from the schematic, an extracted layout or the model. "Extracted mat" means the drawn mat
+(``layout/mat.py``), extracted by Magic with its capacitance, with the schematic netlists of the
+other blocks.
 
 Design
 ------
@@ -12,8 +13,9 @@ Design
 Each cell is an ``nfet_01v8`` access device (W 0.42 um, L 0.5 um) and an ``nfet_01v8`` gate
 used as storage capacitor (W 2 um, L 1.5 um, plate at VDD, 28 to 33 fF between 0 and 0.8 V at
 1.8 V). Two mats of 8 rows on either side of the sense row form open bit lines. A grounded
-metal-1 shield runs between every pair of adjacent bit lines and is strapped to VSS at both
-ends of the mat. Each mat carries a dummy row whose storage nodes are reset to VBLP while the
+metal-1 shield runs between every pair of adjacent bit lines and outside the outer two, and is
+tied to VSS at both ends of the mat. The word lines are poly strapped on metal 2. A cell with its
+share of shield is 2.300 x 2.880 um (6.62 um2); a mat is 39.325 x 28.445 um (``make layout``). Each mat carries a dummy row whose storage nodes are reset to VBLP while the
 bit lines precharge, so that the mat not read gives the reference line the same word-line
 feedthrough and load.
 
@@ -45,7 +47,8 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
      - 2.5 V, word line at the supply
      - 1.62 to 1.98 V, word line at VDD with no boost, because the kit offers no second supply
        for a boosted word line. A written 1 therefore sits a threshold below VDD (0.89 V at
-       ff, 85 C, 1.62 V in the retention bench of the ``signoff run``, schematic).
+       ff, 85 C, 1.62 V: 0.865 V written in the retention bench of the CI run of 2026-12-21,
+       extracted mat).
    * - bit-line precharge
      - half the supply
      - a fixed 0.45 V, near half the written 1, so the latch must sense PMOS first with
@@ -60,11 +63,14 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
        the models' junction leakage counts.
    * - storage capacitance
      - 10 fF, bit line 40.5 fF with shield (Table 1)
-     - 28 to 33 fF against about 27 fF of bit line, the latch's large matched pair included.
+     - 28 to 33 fF; the latch's matched pair is cut from the bit line while it decides, so
+       the line carries only the cells, the wiring, precharge, the restore devices and the
+       column I/O.
    * - shields
      - ground line between bit lines; Cc 0.25 fF against 5.98 fF without (Table 1)
-     - metal-1 ground lines at the kit's ordinary spacing; estimated residual coupling 0.03 fF
-       per neighbour pair (0.15 % of Cb) until the mat is drawn and extracted.
+     - metal-1 ground lines at the kit's ordinary spacing. Magic extracts no coupling through
+       them, so the benches carry 0.036 fF between adjacent lines: Magic's 0.431 fF for the same
+       lines drawn without shields times the paper's ratio of 0.25 to 5.98 (Table 1).
    * - bump test
      - written at 2.2 V, read at 2.8 and 3.0 V (Table 2)
      - written at 1.62 V, read at 1.98 V.
@@ -120,8 +126,8 @@ Stored levels
 -------------
 
 The levels a read finds on the storage node of the critical cell, from the margin and bump
-benches of this revision's ``signoff run`` (schematic). A written 1 sits a threshold below
-VDD because the word line is not boosted.
+benches of the CI run of 2026-12-21 (extracted mat). A written 1 sits a threshold below VDD
+because the word line is not boosted.
 
 .. list-table::
    :header-rows: 1
@@ -130,18 +136,18 @@ VDD because the word line is not boosted.
      - stored 1
      - stored 0
    * - ss, 1.62 V, -40 C, 40 mismatch draws
-     - 714 to 780 mV
-     - about -35 mV
+     - 695 to 757 mV
+     - -33 to -30 mV
    * - ss, 1.62 V, 85 C, 40 mismatch draws
-     - 767 to 834 mV
-     - about -35 mV
+     - 747 to 804 mV
+     - -34 to -33 mV
    * - tt, written at 1.62 V, read at 1.98 V (bump)
-     - 1104 mV
-     - 242 mV
+     - 1076 mV
+     - 224 mV
 
-The bump-up case lifts a stored 0 by about 0.28 V through the plate (77 % of the 0.36 V step),
-so its signal falls to about 100 mV against VBLP; the bump row still meets 30 mV with 92 mV at
-its worst corner.
+The bump-up case lifts a stored 0 by about 0.26 V through the plate (72 % of the 0.36 V step),
+so its signal falls to 91 mV against VBLP; the bump row still meets 30 mV with 88.2 mV at its
+worst corner.
 
 Performance
 -----------

@@ -189,7 +189,7 @@ core was run once at tt with a supply for each block.
        far column 0.1 to 0.2 ns late.
      - moderate
      - Word lines strapped on metal 2 with vias in every cell (``layout/mat.py``).
-     - ``layout/wordline_delay.py``: column 0 to column 15 in 0.28 ps at tt and at ss, -40 C
+     - ``layout/wordline_delay.py``: column 0 to column 15 in 0.3 ps at tt and at ss, -40 C
        (8.4 ps with the whole net's capacitance put on column 15), against the timer's 0.45 ns
        from word line to ``saep_n`` at ss_cold; ``access`` and ``margin`` on the extracted mat.
    * - C8
@@ -219,7 +219,7 @@ Review of the revised plan
      - The pair senses only while isolated, at limited overdrive, and a small latch restores the
        line to vdd - vt (C1). Its gates still follow the lines during the restore, which costs
        about 13 fC a column through the pair's gate-to-well capacitance.
-     - ``energy`` row (2.93 pJ at tt, extracted mat); ``offset`` row.
+     - ``energy`` row (2.985 pJ at tt, extracted mat, CI run of 2026-12-21); ``offset`` row.
    * - P2
      - The CPU budget did not hold against the measured run.
      - serious

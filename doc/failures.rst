@@ -250,3 +250,10 @@ Retention read deck at ss, -40 C
    the hold deck's gmin of 1 fS; its operating point did not converge at -40 C (gmin and source
    stepping failed) and the bit lines drifted to 0.63 V. Fix: only the hold deck lowers gmin;
    the 2.5 ns read deck keeps the default, and reads 12.5 mV for a stored 0.47 V there.
+
+CI wall time near its limit
+   The CI run in a fresh clone on 2026-12-21 took 33.9 minutes on 8 cores against 35. Cause: the
+   planted circuit fault failed the access row, one co-simulated run of 7.2 minutes that ran alone
+   after the rows, with seven cores idle. Fix: the circuit fault is a slip in the sense
+   amplifier's matched pair that the offset_mean row catches; its 200 draws spread over the
+   workers (about 9 CPU-minutes, about 1.2 minutes wall on 8 cores).
