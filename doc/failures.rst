@@ -256,4 +256,4 @@ CI wall time near its limit
    planted circuit fault failed the access row, one co-simulated run of 7.2 minutes that ran alone
    after the rows, with seven cores idle. Fix: the circuit fault is a slip in the sense
    amplifier's matched pair that the offset_mean row catches; its 200 draws spread over the
-   workers (about 9 CPU-minutes, about 1.2 minutes wall on 8 cores).
+   workers (7.7 CPU-minutes, 62 s wall on 8 cores); the next CI run took 26.9 minutes.

@@ -109,7 +109,7 @@ Noise Margin and Refresh Time of Planar DRAM Cell for Embedded Application*, Tab
 
 | fault | patch | caught by | effect |
 |---|---|---|---|
-| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row of `signoff/fringe_shield.toml` | nominal offset at ss, −40 °C moves from −0.47 mV to −9.5 mV (`signoff sim ... offset --samples 0`, 2026-12-21) |
+| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row of `signoff/fringe_shield.toml` | nominal offset at ss, −40 °C moves from −0.47 mV to −9.5 mV (`signoff sim ... offset --samples 0`); in CI the mean of 100 draws is −9.62 mV at −40 °C and −15.93 mV at 85 °C, against ±2 mV |
 | the shields drawn but never tied to VSS | `tests/faults/shield_open.patch` | `coupling` row of `signoff/mat.toml` | coupling 0.0002 % to 2.91 % at tt (2.84 % ss_cold, 3.01 % ff_hot, CI run); at tt, one `signoff sim` run each: noise 1.83 to 10.15 mV, margin 142.65 to 133.16 mV |
 
 ## Set-up and sign-off
@@ -126,21 +126,22 @@ Two commands set everything up; each installs the pinned Python packages of
     make sim CORNER=tt      # builds, then runs every bench at one corner
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
-`.ci/run` installs any missing system tool from apt and runs `make test`. Its run in a fresh
-clone on 8 cores took 34 minutes wall and about 189 CPU-minutes, with the circuit fault then on
-the access row; the fault now on the offset_mean row runs the offset bench's 200 draws instead.
+`.ci/run` installs any missing system tool from apt and runs `make test`. Its run of this
+revision in a fresh clone on 8 cores (2026-12-21) took 27 minutes wall (1616 s) and about 182
+CPU-minutes; no single simulation took over 12.1 minutes. CPU-minutes below are each run's
+wall time on one core, from its run folder.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| function (co-simulated, every word, both patterns) | 5 corners | 54.8 | 11.8 |
-| margin | 80 draws | 70.6 | 1.5 |
-| energy | 5 corners | 19.4 | 4.0 |
-| offset | 200 draws | 9.0 | 0.1 |
-| access (co-simulated) | 1 | 8.0 | 8.0 |
-| bump | 5 corners | 7.8 | 2.0 |
-| noise | 5 corners | 5.2 | 1.2 |
+| function (co-simulated, every word, both patterns) | 5 corners | 53.5 | 12.1 |
+| margin | 80 draws | 71.0 | 1.2 |
+| energy | 5 corners | 16.5 | 3.4 |
+| offset | 200 draws | 9.1 | 0.1 |
+| access (co-simulated) | 1 | 7.2 | 7.2 |
+| bump | 5 corners | 7.5 | 1.9 |
+| noise | 5 corners | 5.2 | 1.1 |
 | retention (hold and read decks) | 3 | 2.1 (ngspice CPU that the script prints) | 0.8 |
-| circuit fault: offset bench, 200 draws | 200 | about 9 (the offset row's own cost) | 0.1 |
+| circuit fault: offset bench, 200 draws | 200 | 7.7 | 0.1 |
 | mat: coupling and its fault | 6 | 0.7 | 0.1 |
 | pytest | 186 cases | 1.2 | – |
 
