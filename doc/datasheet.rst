@@ -11,8 +11,10 @@ Design
 ------
 
 Each cell is an ``nfet_01v8`` access device (W 0.42 um, L 0.5 um) and an ``nfet_01v8`` gate
-used as storage capacitor (W 2 um, L 1.5 um, plate at VDD, 28 to 33 fF between 0 and 0.8 V at
-1.8 V). Two mats of 8 rows on either side of the sense row form open bit lines. A grounded
+used as storage capacitor (W 2 um, L 1.5 um, plate at VDD). The storage node carries 32.1 fF at
+0 V falling to 27.5 fF at 0.8 V, with the plate at 1.8 V (tt, the storage gate and the access
+device's junction, small-signal at 1 MHz; a one-off ngspice run of the schematic cell on
+2026-12-21, not part of CI). Two mats of 8 rows on either side of the sense row form open bit lines. A grounded
 metal-1 shield runs between every pair of adjacent bit lines and outside the outer two, and is
 tied to VSS at both ends of the mat. The word lines are poly strapped on metal 2. A cell with its
 share of shield is 2.300 x 2.880 um (6.62 um2); a mat is 39.325 x 28.445 um (``make layout``). Each mat carries a dummy row whose storage nodes are reset to VBLP while the
@@ -63,7 +65,7 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
        the models' junction leakage counts.
    * - storage capacitance
      - 10 fF, bit line 40.5 fF with shield (Table 1)
-     - 28 to 33 fF; the latch's matched pair is cut from the bit line while it decides, so
+     - 27.5 to 32.1 fF (above); the latch's matched pair is cut from the bit line while it decides, so
        the line carries only the cells, the wiring, precharge, the restore devices and the
        column I/O.
    * - shields

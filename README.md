@@ -41,8 +41,8 @@ isolation devices to about VDD - Vt, which is all the cell takes without a boost
 
 ## Results
 
-Unless a row says otherwise, every figure is from the `.ci/run` of this revision in a fresh
-clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
+Unless a row says otherwise, every figure is from the `.ci/run` of commit 754b3c7 in a fresh
+clone on 2026-12-21 (later commits change documents and comments only) (`signoff run signoff/fringe_shield.toml` and `signoff run
 signoff/mat.toml`). The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the sense row's estimated wire loads
