@@ -41,8 +41,9 @@ isolation devices to about VDD - Vt, which is all the cell takes without a boost
 
 ## Results
 
-Unless a row says otherwise, every figure is from the `.ci/run` of commit 754b3c7 in a fresh
-clone on 2026-12-21 (later commits change documents and comments only) (`signoff run signoff/fringe_shield.toml` and `signoff run
+Unless a row says otherwise, every figure is from the `.ci/run` of commit aed7146 in a fresh
+clone on 2026-12-21 (an earlier run of 754b3c7 gave the same figures; later commits change
+documents only) (`signoff run signoff/fringe_shield.toml` and `signoff run
 signoff/mat.toml`). The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the sense row's estimated wire loads
@@ -126,24 +127,25 @@ Two commands set everything up; each installs the pinned Python packages of
     make sim CORNER=tt      # builds, then runs every bench at one corner
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
-`.ci/run` installs any missing system tool from apt and runs `make test`. Its run of this
-revision in a fresh clone on 8 cores (2026-12-21) took 27 minutes wall (1616 s) and about 182
-CPU-minutes; no single simulation took over 12.1 minutes. CPU-minutes below are each run's
-wall time on one core, from its run folder.
+`.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
+aed7146 in a fresh clone on 8 cores (2026-12-21), timed with bash's `time`, took 25.3 minutes
+wall and 169.4 CPU-minutes (165.4 user, 4.0 system); no single simulation took over 9.8
+minutes. CPU-minutes of a bench below are the sum of its runs' wall times, each run on one
+core, from its run folder (retention: the ngspice CPU that its script prints).
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| function (co-simulated, every word, both patterns) | 5 corners | 53.5 | 12.1 |
-| margin | 80 draws | 71.0 | 1.2 |
-| energy | 5 corners | 16.5 | 3.4 |
-| offset | 200 draws | 9.1 | 0.1 |
-| access (co-simulated) | 1 | 7.2 | 7.2 |
-| bump | 5 corners | 7.5 | 1.9 |
+| function (co-simulated, every word, both patterns) | 5 corners | 44.9 | 9.8 |
+| margin | 80 draws | 64.4 | 1.0 |
+| energy | 5 corners | 18.2 | 3.9 |
+| offset | 200 draws | 9.3 | 0.1 |
+| access (co-simulated) | 1 | 7.5 | 7.5 |
+| bump | 5 corners | 7.0 | 1.8 |
 | noise | 5 corners | 5.2 | 1.1 |
-| retention (hold and read decks) | 3 | 2.1 (ngspice CPU that the script prints) | 0.8 |
-| circuit fault: offset bench, 200 draws | 200 | 7.7 | 0.1 |
-| mat: coupling and its fault | 6 | 0.7 | 0.1 |
-| pytest | 186 cases | 1.2 | – |
+| retention (hold and read decks) | 3 | 2.2 | 0.8 |
+| circuit fault: offset bench, 200 draws | 200 | 9.8 | 0.1 |
+| mat: coupling and its fault | 6 | 0.9 | 0.1 |
+| pytest | 186 cases | 1.0 | – |
 
 ## Commands
 
