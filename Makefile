@@ -1,6 +1,6 @@
 CONFIG := signoff/fringe_shield.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function offset margin noise access retention bump energy
+BENCHES := function offset margin noise access retention bump energy idle
 MC_BENCHES := margin offset
 CORNER ?= tt
 SAMPLES ?= 40
