@@ -12,11 +12,11 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all packages build stimulus mat tables sim mc bump crossings layout model-check check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots model-check check test
 
 all: build
 
-# pinned python packages: gdstk draws the mat, pytest runs the cases
+# pinned python packages: gdstk draws the mat, pytest runs the cases, matplotlib plots the datasheet
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -59,8 +59,18 @@ crossings: build
 layout: packages
 	python3 layout/mat.py
 
+# the datasheet's plots, from the last signoff run of signoff/fringe_shield.toml and the drawn mat
+plots:
+	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
+	$(PYTHON_EXE) layout/plot.py
+
 model-check:
-	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
+	@echo "make # the datasheet's plots, from the last signoff run of signoff/fringe_shield.toml and the drawn mat
+plots:
+	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
+	$(PYTHON_EXE) layout/plot.py
+
+model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
 
 check: packages
 	python3 -m pytest -q tests
