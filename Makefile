@@ -65,12 +65,7 @@ plots:
 	$(PYTHON_EXE) layout/plot.py
 
 model-check:
-	@echo "make # the datasheet's plots, from the last signoff run of signoff/fringe_shield.toml and the drawn mat
-plots:
-	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
-	$(PYTHON_EXE) layout/plot.py
-
-model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
+	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
 
 check: packages
 	python3 -m pytest -q tests
