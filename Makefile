@@ -12,7 +12,7 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots model-check check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots model-check logic check test
 
 all: build
 
@@ -71,6 +71,10 @@ plots:
 	$(PYTHON_EXE) layout/plot.py
 
 model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
+
+# the sequencer's Icarus benches around the model, in build/logic
+logic:
+	python3 scripts/logic_bench.py
 
 check: packages
 	python3 -m pytest -q tests
