@@ -64,8 +64,9 @@ plots:
 	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
 	$(PYTHON_EXE) layout/plot.py
 
-model-check:
-	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
+# the model bench at one corner: parameters from the blocks, the model in Icarus, the transistor read beside it
+model-check: build
+	signoff sim $(CONFIG) model_check --corner $(call corner_of,$(CORNER)) $(at_vdd) -j 1
 
 # the sequencer's Icarus benches around the model, in build/logic
 logic:
