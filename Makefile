@@ -12,7 +12,7 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all packages build stimulus mat tables sim mc bump crossings layout model-check check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout flow model-check check test
 
 all: build
 
@@ -58,6 +58,10 @@ crossings: build
 
 layout: packages
 	python3 layout/mat.py
+
+# the sequencer through the stock OpenROAD flow, about 4 CPU-minutes; results in build/flow
+flow:
+	python3 scripts/sequencer_flow.py
 
 model-check:
 	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,173 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sequencer_flow  # noqa: E402
+from sequencer_flow import FlowError  # noqa: E402
+
+CASES = ROOT / "tests/cases/flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def figures(text):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.splitlines()) if value}
+
+
+# known answers
+
+def test_worst_slacks_of_each_corner():
+    assert sequencer_flow.worst_slacks(case("slow.log")) == {"setup": 0.0812, "hold": 0.3125}
+    assert sequencer_flow.worst_slacks(case("fast.log")) == {"setup": 1.2040, "hold": -0.0150}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slack_is_the_least_in_either_order(order):
+    corners = [("slow", {"setup": 0.0812, "hold": 0.3125}), ("fast", {"setup": 1.2040, "hold": -0.0150})][::order]
+    assert sequencer_flow.worst_slack(dict(corners)) == -0.0150
+
+
+def test_output_path_through_a_port_buffer():
+    path = sequencer_flow.output_path(case("slow.log"))
+    assert path["clk_to_out_ns"] == pytest.approx(1.8200, abs=1e-9)
+    assert path["latency_ns"] == pytest.approx(0.6250, abs=1e-9)
+    assert path["port"] == "rd"
+    assert path["register"] == "rd$_DFFE_PN0P_"
+    assert path["register_cell"] == "sky130_fd_sc_hd__dfrtp_1"
+    assert path["output_cell"] == "sky130_fd_sc_hd__buf_6"
+
+
+def test_output_path_counts_from_its_launch_edge():
+    path = sequencer_flow.output_path(case("fast.log"))
+    assert path["clk_to_out_ns"] == pytest.approx(0.6000, abs=1e-9)
+    assert path["latency_ns"] == pytest.approx(0.2000, abs=1e-9)
+    assert path["output_cell"] == "sky130_fd_sc_hd__dfrtp_1"
+
+
+def test_electrical_violators_counted_by_pin():
+    assert sequencer_flow.electrical_violations(case("slow.log")) == 2
+    assert sequencer_flow.electrical_violations(case("fast.log")) == 0
+
+
+@pytest.mark.parametrize("name, count", [("route.log", 0), ("route_left.log", 2)])
+def test_routing_violations_after_the_last_iteration(name, count):
+    assert sequencer_flow.route_violations(case(name)) == count
+
+
+def test_antenna_counts_nets_not_pins():
+    assert sequencer_flow.antenna_violations(case("slow.log")) == 3
+
+
+def test_unrouted_nets():
+    assert sequencer_flow.unrouted_nets(case("slow.log")) == 1
+
+
+def test_power_total_and_cycle_energy():
+    power = sequencer_flow.total_power_w(case("typical.log"))
+    assert power == pytest.approx(4.993369e-04, rel=1e-9)
+    assert sequencer_flow.clock_period_ns(case("typical.log")) == 10.0
+    assert sequencer_flow.energy_pj(power, 10.0) == pytest.approx(4.993369, rel=1e-9)
+    assert sequencer_flow.energy_pj(power, 20.0) == pytest.approx(9.986738, rel=1e-9)
+
+
+# garbled and missing reports fail
+
+@pytest.mark.parametrize("parse", [
+    sequencer_flow.worst_slacks, sequencer_flow.output_path, sequencer_flow.electrical_violations,
+    sequencer_flow.route_violations, sequencer_flow.antenna_violations, sequencer_flow.unrouted_nets,
+    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns])
+def test_garbled_report_fails(parse):
+    with pytest.raises(FlowError):
+        parse(case("garbled.log"))
+
+
+@pytest.mark.parametrize("parse", [
+    sequencer_flow.worst_slacks, sequencer_flow.output_path, sequencer_flow.electrical_violations,
+    sequencer_flow.route_violations, sequencer_flow.antenna_violations, sequencer_flow.unrouted_nets,
+    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns])
+def test_empty_report_fails(parse):
+    with pytest.raises(FlowError):
+        parse("")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(FlowError, match="cannot read"):
+        sequencer_flow.read_report(tmp_path / "sta_slow.log")
+
+
+def test_power_parts_must_add_up():
+    text = case("typical.log").replace("4.993369e-04 100.0%", "9.986738e-04 100.0%")
+    with pytest.raises(FlowError, match="sum"):
+        sequencer_flow.total_power_w(text)
+
+
+# the whole script on the case reports, with the flow and OpenROAD runs replaced
+
+def fake_runs(reports):
+    def run(command, log, cwd, environment):
+        if command[0] == "make":
+            route = Path(cwd) / sequencer_flow.ROUTE_LOG
+            route.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(CASES / "route.log", route)
+            Path(log).write_text("")
+            return
+        source = reports.get(environment["FLOW_CORNER"])
+        if source:
+            shutil.copy(CASES / source, log)
+    return run
+
+
+def run_main(tmp_path, monkeypatch, reports):
+    monkeypatch.setattr(sequencer_flow, "environment_checked",
+                        lambda: {"FLOW_HOME": "/flow", "PDK_ROOT": "/pdk", "PATH": ""})
+    monkeypatch.setattr(sequencer_flow, "run", fake_runs(reports))
+    return sequencer_flow.main(["--work", str(tmp_path / "work")])
+
+
+REPORTS = {"slow": "slow.log", "fast": "fast.log", "typical": "typical.log"}
+
+
+def test_figures_printed_last(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, REPORTS) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines[-4:]] == ["slack_ns", "violations", "clk_to_out_ns", "energy_pj"]
+    found = figures("\n".join(lines[-4:]))
+    assert found["slack_ns"] == pytest.approx(-0.0150, abs=1e-9)
+    # routing 0, antenna 3, unrouted 1, slow violators 2, fast 0
+    assert found["violations"] == 6
+    assert found["clk_to_out_ns"] == pytest.approx(1.8200, abs=1e-9)
+    assert found["energy_pj"] == pytest.approx(4.9934, abs=1e-4)
+    assert (tmp_path / "work/design/config.mk").is_file() and (tmp_path / "work/design/sequencer.sv").is_file()
+
+
+@pytest.mark.parametrize("reports", [
+    {"slow": "slow.log", "fast": "fast.log"},
+    {"slow": "slow.log", "fast": "garbled.log", "typical": "typical.log"}])
+def test_missing_or_garbled_report_exits_non_zero(tmp_path, monkeypatch, capsys, reports):
+    assert run_main(tmp_path, monkeypatch, reports) == 1
+    captured = capsys.readouterr()
+    assert "slack_ns" not in captured.out and "sequencer_flow:" in captured.err
+
+
+def test_failed_step_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def failing(command, log, cwd, environment):
+        raise FlowError(f"{command[0]} exited with 2")
+    monkeypatch.setattr(sequencer_flow, "environment_checked", lambda: {"FLOW_HOME": "/flow", "PDK_ROOT": "/pdk"})
+    monkeypatch.setattr(sequencer_flow, "run", failing)
+    assert sequencer_flow.main(["--work", str(tmp_path / "work")]) == 1
+    assert "make exited with 2" in capsys.readouterr().err
+
+
+def test_missing_tool_is_named(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(ROOT))
+    monkeypatch.setenv("PDK_ROOT", str(ROOT))
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(FlowError, match="not on PATH: make openroad yosys klayout"):
+        sequencer_flow.environment_checked()
