@@ -27,6 +27,8 @@ PRE_FALL = 0.5e-9
 WORD_RISE = 1.0e-9
 READ_STOP = WORD_RISE + EDGE + READ_DELAY + 0.4e-9
 HOLD = 50e-3
+# a second, longer record where the node is still above the level at the end of the first (tt, 25 C)
+LONG_HOLD = 2.0
 HOLD_POINTS = 4000
 MIN_POINTS = 20
 
@@ -53,6 +55,10 @@ PARALLEL = 2
 
 
 class MeasureError(Exception):
+    pass
+
+
+class NoCrossing(MeasureError):
     pass
 
 
@@ -140,7 +146,7 @@ def retention_time(times, node, word, vdd, threshold):
     try:
         end = crossing(times, node, threshold, falling=True, after=start)
     except MeasureError:
-        raise MeasureError(f"the storage node stays above {threshold:.3f} V over the whole hold record "
+        raise NoCrossing(f"the storage node stays above {threshold:.3f} V over the whole hold record "
                            f"({times[-1] * 1e6:.0f} us, ending at {node[-1]:.3f} V)") from None
     points = sum(1 for time in times if start < time <= end)
     if points < MIN_POINTS:
@@ -196,7 +202,7 @@ def deck_head(title, header, netlist, includes=(), gmin=None):
     return lines
 
 
-def hold_deck(header, netlist, record, flat=False):
+def hold_deck(header, netlist, record, flat=False, hold=HOLD):
     """A 1 written over a 0 through the bit line, then held with word line and bit line at 0 V."""
     rise = 1e-9
     fall = rise + EDGE + RESTORE
@@ -215,7 +221,7 @@ def hold_deck(header, netlist, record, flat=False):
         "rbl bld bls 500",
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save v(wls) {node}",
-        f"tran {HOLD / HOLD_POINTS:.4g} {HOLD:.4g} 0 {HOLD / HOLD_POINTS:.4g}",
+        f"tran {hold / HOLD_POINTS:.4g} {hold:.4g} 0 {hold / HOLD_POINTS:.4g}",
         f"wrdata {record} v(wls) {node}",
         "quit", ".endc", ".end",
     ]
@@ -317,8 +323,14 @@ def measure(directory, header, netlist, vdd, vblp):
 
     hold = tables["hold"]
     complete("hold", hold, HOLD)
-    node = hold[f"v({storage_node('xtop', ROW, HOLD_COLUMN, flat)})"]
-    elapsed, written = retention_time(hold["time"], node, hold["v(wls)"], vdd, threshold)
+    node_name = f"v({storage_node('xtop', ROW, HOLD_COLUMN, flat)})"
+    try:
+        elapsed, written = retention_time(hold["time"], hold[node_name], hold["v(wls)"], vdd, threshold)
+    except NoCrossing as error:
+        print(f"retention: {error}; holding for {LONG_HOLD:g} s", file=sys.stderr)
+        hold = simulate(directory, "hold_long", hold_deck(header, netlist, "hold_long.dat", flat, LONG_HOLD))
+        complete("hold_long", hold, LONG_HOLD)
+        elapsed, written = retention_time(hold["time"], hold[node_name], hold["v(wls)"], vdd, threshold)
     print(f"retention: written {written:.3f} V, 30 mV level {threshold:.3f} V", file=sys.stderr)
     return elapsed * 1e6
 
