@@ -1,6 +1,6 @@
 CONFIG := signoff/fringe_shield.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function offset margin noise access retention bump energy
+BENCHES := function offset margin noise access retention bump energy idle
 MC_BENCHES := margin offset
 CORNER ?= tt
 SAMPLES ?= 40
@@ -12,11 +12,11 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all packages build stimulus mat tables sim mc bump crossings layout flow model-check check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots flow model-check logic check test
 
 all: build
 
-# pinned python packages: gdstk draws the mat, pytest runs the cases
+# pinned python packages: gdstk draws the mat, pytest runs the cases, matplotlib plots the datasheet
 packages:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -59,12 +59,21 @@ crossings: build
 layout: packages
 	python3 layout/mat.py
 
+# the datasheet's plots, from the last signoff run of signoff/fringe_shield.toml and the drawn mat
+plots:
+	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
+	$(PYTHON_EXE) layout/plot.py
+
 # the sequencer through the stock OpenROAD flow, about 4 CPU-minutes; results in build/flow
 flow:
 	python3 scripts/sequencer_flow.py
 
 model-check:
 	@echo "make model-check: the behavioural model is not built yet (see signoff/pending)"; exit 1
+
+# the sequencer's Icarus benches around the model, in build/logic
+logic:
+	python3 scripts/logic_bench.py
 
 check: packages
 	python3 -m pytest -q tests
