@@ -16,6 +16,8 @@ export PLACE_DENSITY = 0.60
 # at the slow corner and the load is known
 export BUFFER_PORTS_ARGS = -inputs
 
+export PRE_CTS_TCL = $(DESIGN_DIR)pre_cts.tcl
+
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -18,11 +18,16 @@ if { $::env(FLOW_CORNER) == "typical" } {
 } else {
   report_worst_slack -max -digits 4
   report_worst_slack -min -digits 4
-  report_checks -path_delay max -to [all_outputs] -format full_clock_expanded -digits 4
+  report_checks -path_delay max -to [all_outputs] -format full_clock_expanded -fields {cap} -digits 4
+
+  # the CLK pin's own net, which reaches every register of the block
+  puts "clock pin begin"
+  report_net -digits 4 clk
+  puts "clock pin end"
 
   # sta::max_fanout_violation_count crashes in this OpenROAD build, so the violators are listed instead
   puts "electrical checks begin"
-  report_check_types -max_slew -max_capacitance -max_fanout -violators
+  report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
   puts "electrical checks end"
 }
 

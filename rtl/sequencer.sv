@@ -23,13 +23,19 @@ module sequencer #(
     logic [3:0]           refresh_row;
     logic [OWED_BITS-1:0] owed;
 
+    // The toggle runs in go_n, the complement of go, and go is written from it in every cycle.
+    // No logic of the block reads go, so its register drives the pin alone.
+    logic                 go_n;
+
     localparam logic [OWED_BITS-1:0] OWED_FULL = '1;
 
     wire serve = !cs && (refresh || owed != '0);
+    wire advance = cs || serve;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             go          <= 1'b0;
+            go_n        <= 1'b1;
             rd          <= 1'b0;
             wr          <= 1'b0;
             ra          <= 4'd0;
@@ -38,9 +44,12 @@ module sequencer #(
             refresh_row <= 4'd0;
             owed        <= '0;
         end else begin
+            // go toggles on every access and every refresh
+            go_n <= go_n ^ advance;
+            go   <= go_n ~^ advance;
+
             // access
             if (cs) begin
-                go <= !go;
                 rd <= !we;
                 wr <= we;
                 ra <= a;
@@ -52,7 +61,6 @@ module sequencer #(
 
             // refresh, one a cycle
             end else if (serve) begin
-                go          <= !go;
                 rd          <= 1'b0;
                 wr          <= 1'b0;
                 ra          <= refresh_row;

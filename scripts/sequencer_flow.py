@@ -18,10 +18,11 @@ CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1
 RESULTS = "results/sky130hd/sequencer/base"
 ROUTE_LOG = "logs/sky130hd/sequencer/base/5_2_route.log"
 TOOLS = ("make", "openroad", "yosys", "klayout")
+CLOCK_PORT = "clk"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results", "design")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PATH_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+([v^])\s+(\S+)\s+\((\S+)\)\s*")
+PATH_LINE = re.compile(rf"\s*(?:({NUMBER})\s+)?({NUMBER})\s+({NUMBER})\s+([v^])\s+(\S+)\s+\((\S+)\)\s*")
 EDGE_LINE = re.compile(rf"\s*({NUMBER})\s+({NUMBER})\s+clock \S+ \((?:rise|fall) edge\)\s*")
 ARRIVAL_LINE = re.compile(rf"\s*({NUMBER})\s+data arrival time\s*")
 
@@ -72,7 +73,8 @@ def output_path(text):
     for line in lines[begin + 1:end]:
         match = PATH_LINE.fullmatch(line)
         if match:
-            pins.append((number(match.group(2), "path time"), match.group(4), match.group(5)))
+            load = number(match.group(1), "load") if match.group(1) else None
+            pins.append((number(match.group(3), "path time"), match.group(5), match.group(6), load))
         elif not re.fullmatch(rf"\s*{NUMBER}\s+{NUMBER}\s+clock (source latency|network delay \(\w+\))\s*", line):
             raise FlowError(f"unread line in the output path: {line.strip()!r}")
     clock_pins = [entry for entry in pins if entry[1].rsplit("/", 1)[0] == start]
@@ -81,27 +83,62 @@ def output_path(text):
     if not pins[0][0] <= pins[-1][0] <= arrival + 1e-9:
         raise FlowError("the output path's times do not rise to its arrival")
     return {"port": port, "register": start, "register_cell": clock_pins[0][2],
-            "latency_ns": clock_pins[0][0] - launch, "output_cell": pins[-2][2],
+            "latency_ns": clock_pins[0][0] - launch, "output_cell": pins[-2][2], "output_load_pf": pins[-2][3],
             "clk_to_out_ns": arrival - launch}
 
 
-def electrical_violations(text):
-    """Violating pins of report_check_types -violators, between the markers that the Tcl prints."""
+def clock_capacitance_limit(sdc):
+    """The SDC's set_max_capacitance on the CLK port, pF, or None."""
+    found = re.findall(rf"^\s*set_max_capacitance\s+(\S+)\s+\[get_ports {CLOCK_PORT}\]\s*$", sdc, flags=re.M)
+    return number(found[-1], "CLK port capacitance limit") if found else None
+
+
+def electrical_violations(text, clock_limited=False):
+    """Violating pins of report_check_types -violators, between the markers that the Tcl prints, as
+    (count, CLK port fanout or None). With clock_limited, the CLK port's own fanout row is returned apart
+    and not counted, because the port drives every register without a tree and the SDC limits its
+    capacitance instead."""
     match = re.search(r"^electrical checks begin\s*$(.*?)^electrical checks end\s*$", text, flags=re.M | re.S)
     if not match:
         raise FlowError("the slew, capacitance and fanout report is missing or cut short")
-    count = 0
+    count, clock_fanout, section = 0, None, None
     for line in match.group(1).splitlines():
         line = line.strip()
-        if not line or line in ("max slew", "max capacitance", "max fanout") or set(line) == {"-"}:
+        if line in ("max slew", "max capacitance", "max fanout"):
+            section = line
+            continue
+        if not line or set(line) == {"-"}:
             continue
         if line.startswith("Pin ") and "Limit" in line:
             continue
-        if re.fullmatch(rf"\S+\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)", line):
+        row = re.fullmatch(rf"(\S+)\s+{NUMBER}\s+({NUMBER})\s+{NUMBER} \(VIOLATED\)", line)
+        if not row or section is None:
+            raise FlowError(f"unread line in the slew, capacitance and fanout report: {line!r}")
+        if clock_limited and section == "max fanout" and row.group(1) == CLOCK_PORT:
+            clock_fanout = int(number(row.group(2), "CLK port fanout"))
+        else:
             count += 1
-            continue
-        raise FlowError(f"unread line in the slew, capacitance and fanout report: {line!r}")
-    return count
+    return count, clock_fanout
+
+
+def clock_pin(text):
+    """{"pin_pf", "wire_pf", "total_pf", "loads"} of the CLK port's net from report_net, the larger of
+    each rise and fall figure."""
+    match = re.search(r"^clock pin begin\s*$(.*?)^clock pin end\s*$", text, flags=re.M | re.S)
+    if not match:
+        raise FlowError("the CLK pin's net report is missing or cut short")
+    section = match.group(1)
+    found = {}
+    for key, label in (("pin_pf", "Pin"), ("wire_pf", "Wire"), ("total_pf", "Total")):
+        values = last_match(rf"^\s*{label} capacitance: (\S+)\s*$", section, f"{label.lower()} capacitance")
+        parts = re.fullmatch(rf"({NUMBER})(?:-({NUMBER}))?", values)
+        if not parts:
+            raise FlowError(f"{label.lower()} capacitance: {values!r} is not a number or a range")
+        found[key] = max(float(value) for value in parts.groups() if value is not None)
+    found["loads"] = int(last_match(r"^\s*Number of loads: (\d+)\s*$", section, "load count"))
+    if not found["pin_pf"] <= found["total_pf"] + 1e-9 or not found["wire_pf"] <= found["total_pf"] + 1e-9:
+        raise FlowError("the CLK pin's capacitance is less than its parts")
+    return found
 
 
 def route_violations(text):
@@ -215,13 +252,17 @@ def main(argv=None):
 
         slacks = {corner: worst_slacks(reports[corner]) for corner in ("slow", "fast")}
         path = output_path(reports["slow"])
+        clock_limited = clock_capacitance_limit(read_report(design / "sequencer.sdc")) is not None
+        electrical = {corner: electrical_violations(reports[corner], clock_limited) for corner in ("slow", "fast")}
         counts = {"routing DRC": route_violations(read_report(work / ROUTE_LOG)),
                   "antenna": antenna_violations(reports["slow"]),
                   "unrouted nets": unrouted_nets(reports["slow"]),
-                  "slew/cap/fanout at slow": electrical_violations(reports["slow"]),
-                  "slew/cap/fanout at fast": electrical_violations(reports["fast"])}
+                  "slew/cap/fanout at slow": electrical["slow"][0],
+                  "slew/cap/fanout at fast": electrical["fast"][0]}
+        clock = {corner: clock_pin(reports[corner]) for corner in ("slow", "fast")}
         power = total_power_w(reports["typical"])
         period = clock_period_ns(reports["typical"])
+        total_cpu = children_cpu_s() - cpu_before
     except FlowError as error:
         print(f"sequencer_flow: {error}", file=sys.stderr)
         return 1
@@ -229,11 +270,20 @@ def main(argv=None):
     for corner, found in slacks.items():
         print(f"{corner} {CORNERS[corner]}: worst setup slack {found['setup']:.4f} ns, "
               f"worst hold slack {found['hold']:.4f} ns")
+    load = f" into {path['output_load_pf'] * 1e3:.1f} fF" if path["output_load_pf"] is not None else ""
     print(f"worst CLK to output at {CORNERS['slow']}, derated: {path['port']} {path['clk_to_out_ns']:.4f} ns, "
-          f"launched by {path['register']} ({path['register_cell']}) after {path['latency_ns']:.4f} ns of clock tree, "
-          f"driven out by {path['output_cell']}")
+          f"launched by {path['register']} ({path['register_cell']}) after {path['latency_ns']:.4f} ns of clock net, "
+          f"driven out by {path['output_cell']}{load}")
+    for corner, found in clock.items():
+        print(f"CLK pin at {CORNERS[corner]}: {found['total_pf'] * 1e3:.1f} fF ({found['pin_pf'] * 1e3:.1f} fF of "
+              f"{found['loads']} clock pins, {found['wire_pf'] * 1e3:.1f} fF of wire)")
+    for corner, (_, fanout) in electrical.items():
+        if fanout is not None:
+            print(f"CLK port fanout {fanout} over the design's limit at {CORNERS[corner]}, not counted: "
+                  "the SDC limits its capacitance instead")
     print("violations: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
     print(f"power at {CORNERS['typical']}: {power * 1e3:.4f} mW at a {period:g} ns cycle")
+    print(f"flow and timing: {total_cpu:.0f} CPU-s")
     print(f"slack_ns = {worst_slack(slacks):.4f}")
     print(f"violations = {sum(counts.values())}")
     print(f"clk_to_out_ns = {path['clk_to_out_ns']:.4f}")

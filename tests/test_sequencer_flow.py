@@ -51,9 +51,70 @@ def test_output_path_counts_from_its_launch_edge():
     assert path["output_cell"] == "sky130_fd_sc_hd__dfrtp_1"
 
 
+def test_output_path_without_a_clock_tree():
+    path = sequencer_flow.output_path(case("slow_direct.log"))
+    assert path["clk_to_out_ns"] == pytest.approx(0.9530, abs=1e-9)
+    assert path["latency_ns"] == pytest.approx(0.0020, abs=1e-9)
+    assert path["port"] == "wm[1]"
+    assert path["output_cell"] == "sky130_fd_sc_hd__dfrtp_1"
+    assert path["output_load_pf"] == pytest.approx(0.0177, abs=1e-9)
+    assert sequencer_flow.output_path(case("slow.log"))["output_load_pf"] is None
+
+
 def test_electrical_violators_counted_by_pin():
-    assert sequencer_flow.electrical_violations(case("slow.log")) == 2
-    assert sequencer_flow.electrical_violations(case("fast.log")) == 0
+    assert sequencer_flow.electrical_violations(case("slow.log")) == (2, None)
+    assert sequencer_flow.electrical_violations(case("fast.log")) == (0, None)
+
+
+def test_clock_port_fanout_set_aside_but_not_its_capacitance():
+    assert sequencer_flow.electrical_violations(case("slow_direct.log"), clock_limited=True) == (1, 35)
+    assert sequencer_flow.electrical_violations(case("fast_direct.log"), clock_limited=True) == (0, 35)
+    other = case("fast_direct.log").replace("clk                                      10     35",
+                                            "clkbuf_0_clk/X                           10     35")
+    assert sequencer_flow.electrical_violations(other, clock_limited=True) == (1, None)
+
+
+def test_clock_port_fanout_counts_without_a_capacitance_limit():
+    assert sequencer_flow.electrical_violations(case("slow_direct.log")) == (2, None)
+    assert sequencer_flow.electrical_violations(case("fast_direct.log")) == (1, None)
+
+
+@pytest.mark.parametrize("sdc, limit", [
+    ("set_max_fanout 10 [current_design]\nset_max_capacitance 0.11 [get_ports clk]\n", 0.11),
+    ("set_max_capacitance 0.11 [get_ports rst_n]\n", None),
+    ("# set_max_capacitance 0.11 [get_ports clk]\n", None),
+    ("", None)])
+def test_clock_capacitance_limit_of_the_sdc(sdc, limit):
+    assert sequencer_flow.clock_capacitance_limit(sdc) == limit
+
+
+def test_clock_capacitance_limit_garbled_fails():
+    with pytest.raises(FlowError):
+        sequencer_flow.clock_capacitance_limit("set_max_capacitance 0.1l [get_ports clk]\n")
+
+
+def test_violator_outside_a_section_fails():
+    text = "electrical checks begin\nclk 10 35 -25 (VIOLATED)\nelectrical checks end\n"
+    with pytest.raises(FlowError, match="unread line"):
+        sequencer_flow.electrical_violations(text)
+
+
+def test_clock_pin_takes_the_larger_of_each_range():
+    assert sequencer_flow.clock_pin(case("slow_direct.log")) == pytest.approx(
+        {"pin_pf": 0.0573, "wire_pf": 0.0387, "total_pf": 0.0960, "loads": 35}, abs=1e-9)
+    assert sequencer_flow.clock_pin(case("fast_direct.log")) == pytest.approx(
+        {"pin_pf": 0.0683, "wire_pf": 0.0387, "total_pf": 0.1070, "loads": 35}, abs=1e-9)
+
+
+def test_clock_pin_less_than_its_parts_fails():
+    text = case("fast_direct.log").replace("Total capacitance: 0.1070", "Total capacitance: 0.0535")
+    with pytest.raises(FlowError, match="less than its parts"):
+        sequencer_flow.clock_pin(text)
+
+
+def test_clock_pin_report_missing_in_a_tree_report_fails():
+    with pytest.raises(FlowError, match="CLK pin"):
+        sequencer_flow.clock_pin(case("slow.log"))
 
 
 @pytest.mark.parametrize("name, count", [("route.log", 0), ("route_left.log", 2)])
@@ -82,7 +143,7 @@ def test_power_total_and_cycle_energy():
 @pytest.mark.parametrize("parse", [
     sequencer_flow.worst_slacks, sequencer_flow.output_path, sequencer_flow.electrical_violations,
     sequencer_flow.route_violations, sequencer_flow.antenna_violations, sequencer_flow.unrouted_nets,
-    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns])
+    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns, sequencer_flow.clock_pin])
 def test_garbled_report_fails(parse):
     with pytest.raises(FlowError):
         parse(case("garbled.log"))
@@ -91,7 +152,7 @@ def test_garbled_report_fails(parse):
 @pytest.mark.parametrize("parse", [
     sequencer_flow.worst_slacks, sequencer_flow.output_path, sequencer_flow.electrical_violations,
     sequencer_flow.route_violations, sequencer_flow.antenna_violations, sequencer_flow.unrouted_nets,
-    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns])
+    sequencer_flow.total_power_w, sequencer_flow.clock_period_ns, sequencer_flow.clock_pin])
 def test_empty_report_fails(parse):
     with pytest.raises(FlowError):
         parse("")
@@ -131,25 +192,50 @@ def run_main(tmp_path, monkeypatch, reports):
     return sequencer_flow.main(["--work", str(tmp_path / "work")])
 
 
-REPORTS = {"slow": "slow.log", "fast": "fast.log", "typical": "typical.log"}
+REPORTS = {"slow": "slow_direct.log", "fast": "fast_direct.log", "typical": "typical.log"}
 
 
 def test_figures_printed_last(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, REPORTS) == 0
-    lines = capsys.readouterr().out.splitlines()
+    output = capsys.readouterr().out
+    lines = output.splitlines()
     assert [line.split(" = ")[0] for line in lines[-4:]] == ["slack_ns", "violations", "clk_to_out_ns", "energy_pj"]
     found = figures("\n".join(lines[-4:]))
-    assert found["slack_ns"] == pytest.approx(-0.0150, abs=1e-9)
-    # routing 0, antenna 3, unrouted 1, slow violators 2, fast 0
-    assert found["violations"] == 6
-    assert found["clk_to_out_ns"] == pytest.approx(1.8200, abs=1e-9)
+    assert found["slack_ns"] == pytest.approx(0.0470, abs=1e-9)
+    # routing 0, antenna 0, unrouted 0, the CLK pin's capacitance at slow 1, fast 0
+    assert found["violations"] == 1
+    assert found["clk_to_out_ns"] == pytest.approx(0.9530, abs=1e-9)
     assert found["energy_pj"] == pytest.approx(4.9934, abs=1e-4)
+    assert "into 17.7 fF" in output and "CLK pin at ff_n40C_1v95: 107.0 fF" in output
+    assert "CLK port fanout 35" in output
     assert (tmp_path / "work/design/config.mk").is_file() and (tmp_path / "work/design/sequencer.sv").is_file()
 
 
+def test_clock_port_fanout_counts_once_the_sdc_drops_its_capacitance_limit(tmp_path, monkeypatch, capsys):
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "flow", root / "flow")
+    (root / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl/sequencer.sv", root / "rtl")
+    sdc = root / "flow/sequencer.sdc"
+    text = sdc.read_text()
+    assert text.count("set_max_capacitance") == 1
+    sdc.write_text("\n".join(line for line in text.splitlines() if not line.startswith("set_max_capacitance")))
+    monkeypatch.setattr(sequencer_flow, "ROOT", root)
+    assert run_main(tmp_path, monkeypatch, REPORTS) == 0
+    output = capsys.readouterr().out
+    # the CLK pin's capacitance at slow, and its fanout at both corners
+    assert figures(output.splitlines()[-3])["violations"] == 3
+    assert "CLK port fanout" not in output
+
+
+def test_figures_of_a_tree_report_need_the_clock_pin(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, {"slow": "slow.log", "fast": "fast.log", "typical": "typical.log"}) == 1
+    assert "CLK pin" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("reports", [
-    {"slow": "slow.log", "fast": "fast.log"},
-    {"slow": "slow.log", "fast": "garbled.log", "typical": "typical.log"}])
+    {"slow": "slow_direct.log", "fast": "fast_direct.log"},
+    {"slow": "slow_direct.log", "fast": "garbled.log", "typical": "typical.log"}])
 def test_missing_or_garbled_report_exits_non_zero(tmp_path, monkeypatch, capsys, reports):
     assert run_main(tmp_path, monkeypatch, reports) == 1
     captured = capsys.readouterr()
