@@ -14,35 +14,35 @@ vblp vblp 0 {vblp}
 
 * register-side pins
 * the sequencer's launch of a read of row 0 at 2 ns, through the output resistance of top/sequencer_cosim.spice
-vgo go_drive 0 pwl(0 0 2n 0 2.39n {vdd})
-vrd rd_drive 0 pwl(0 0 1n 0 1.39n {vdd})
-rgo go_drive go 14.06k
-rrd rd_drive rd 14.06k
-rwr wr 0 14.06k
-rra3 ra3 0 14.06k
-rra2 ra2 0 14.06k
-rra1 ra1 0 14.06k
-rra0 ra0 0 14.06k
-rwm1 wm1 0 14.06k
-rwm0 wm0 0 14.06k
+vgo go_drive 0 pwl(0 0 2n 0 2.525n {vdd})
+vrd rd_drive 0 pwl(0 0 1n 0 1.525n {vdd})
+rgo go_drive go 12.42k
+rrd rd_drive rd 12.42k
+rwr wr 0 12.42k
+rra3 ra3 0 12.42k
+rra2 ra2 0 12.42k
+rra1 ra1 0 12.42k
+rra0 ra0 0 12.42k
+rwm1 wm1 0 12.42k
+rwm0 wm0 0 12.42k
 
 * write data held low
-rd15 d15 0 14.06k
-rd14 d14 0 14.06k
-rd13 d13 0 14.06k
-rd12 d12 0 14.06k
-rd11 d11 0 14.06k
-rd10 d10 0 14.06k
-rd9 d9 0 14.06k
-rd8 d8 0 14.06k
-rd7 d7 0 14.06k
-rd6 d6 0 14.06k
-rd5 d5 0 14.06k
-rd4 d4 0 14.06k
-rd3 d3 0 14.06k
-rd2 d2 0 14.06k
-rd1 d1 0 14.06k
-rd0 d0 0 14.06k
+rd15 d15 0 12.42k
+rd14 d14 0 12.42k
+rd13 d13 0 12.42k
+rd12 d12 0 12.42k
+rd11 d11 0 12.42k
+rd10 d10 0 12.42k
+rd9 d9 0 12.42k
+rd8 d8 0 12.42k
+rd7 d7 0 12.42k
+rd6 d6 0 12.42k
+rd5 d5 0 12.42k
+rd4 d4 0 12.42k
+rd3 d3 0 12.42k
+rd2 d2 0 12.42k
+rd1 d1 0 12.42k
+rd0 d0 0 12.42k
 
 xcore go rd wr ra3 ra2 ra1 ra0 wm1 wm0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

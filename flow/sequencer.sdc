@@ -20,11 +20,7 @@ set_load 0.011 [all_outputs]
 set_output_delay -clock clk -max [expr {$period - $output_budget}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-set_max_fanout 10 [current_design]
-
-# The CLK pin drives the registers without a tree, so it is held to the capacitance that the
-# datasheet gives for it. OpenSTA also holds it to the design's fanout limit, which the run
-# script sets aside for this pin alone.
+# the CLK pin drives the registers without a tree, held to the capacitance the datasheet gives
 set_max_capacitance 0.11 [get_ports clk]
 
 set_timing_derate -early 0.95

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import stimulus
 
-# dfxtp_1 clock-to-output at ss_n40C_1v60 and 11 fF, the d_cosim delay of top/sequencer_cosim.spice
-LAUNCH_NS = 0.771
+# the routed sequencer's worst CLK pin to output delay at ss_n40C_1v60, as top/sequencer_cosim.spice launches it
+LAUNCH_NS = 0.951
 # a hold moves 1 ns before the CLK edge of its read, once the operation before has finished
 HOLD_LEAD_NS = 1.0
 CORE_SEQUENCES = ("margin", "bump")

@@ -18,7 +18,6 @@ CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1
 RESULTS = "results/sky130hd/sequencer/base"
 ROUTE_LOG = "logs/sky130hd/sequencer/base/5_2_route.log"
 TOOLS = ("make", "openroad", "yosys", "klayout")
-CLOCK_PORT = "clk"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results", "design")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -87,21 +86,12 @@ def output_path(text):
             "clk_to_out_ns": arrival - launch}
 
 
-def clock_capacitance_limit(sdc):
-    """The SDC's set_max_capacitance on the CLK port, pF, or None."""
-    found = re.findall(rf"^\s*set_max_capacitance\s+(\S+)\s+\[get_ports {CLOCK_PORT}\]\s*$", sdc, flags=re.M)
-    return number(found[-1], "CLK port capacitance limit") if found else None
-
-
-def electrical_violations(text, clock_limited=False):
-    """Violating pins of report_check_types -violators, between the markers that the Tcl prints, as
-    (count, CLK port fanout or None). With clock_limited, the CLK port's own fanout row is returned apart
-    and not counted, because the port drives every register without a tree and the SDC limits its
-    capacitance instead."""
+def electrical_violations(text):
+    """Violating pins of report_check_types -violators, between the markers that the Tcl prints."""
     match = re.search(r"^electrical checks begin\s*$(.*?)^electrical checks end\s*$", text, flags=re.M | re.S)
     if not match:
         raise FlowError("the slew, capacitance and fanout report is missing or cut short")
-    count, clock_fanout, section = 0, None, None
+    count, section = 0, None
     for line in match.group(1).splitlines():
         line = line.strip()
         if line in ("max slew", "max capacitance", "max fanout"):
@@ -114,11 +104,8 @@ def electrical_violations(text, clock_limited=False):
         row = re.fullmatch(rf"(\S+)\s+{NUMBER}\s+({NUMBER})\s+{NUMBER} \(VIOLATED\)", line)
         if not row or section is None:
             raise FlowError(f"unread line in the slew, capacitance and fanout report: {line!r}")
-        if clock_limited and section == "max fanout" and row.group(1) == CLOCK_PORT:
-            clock_fanout = int(number(row.group(2), "CLK port fanout"))
-        else:
-            count += 1
-    return count, clock_fanout
+        count += 1
+    return count
 
 
 def clock_pin(text):
@@ -252,13 +239,12 @@ def main(argv=None):
 
         slacks = {corner: worst_slacks(reports[corner]) for corner in ("slow", "fast")}
         path = output_path(reports["slow"])
-        clock_limited = clock_capacitance_limit(read_report(design / "sequencer.sdc")) is not None
-        electrical = {corner: electrical_violations(reports[corner], clock_limited) for corner in ("slow", "fast")}
+        electrical = {corner: electrical_violations(reports[corner]) for corner in ("slow", "fast")}
         counts = {"routing DRC": route_violations(read_report(work / ROUTE_LOG)),
                   "antenna": antenna_violations(reports["slow"]),
                   "unrouted nets": unrouted_nets(reports["slow"]),
-                  "slew/cap/fanout at slow": electrical["slow"][0],
-                  "slew/cap/fanout at fast": electrical["fast"][0]}
+                  "slew/cap/fanout at slow": electrical["slow"],
+                  "slew/cap/fanout at fast": electrical["fast"]}
         clock = {corner: clock_pin(reports[corner]) for corner in ("slow", "fast")}
         power = total_power_w(reports["typical"])
         period = clock_period_ns(reports["typical"])
@@ -277,10 +263,6 @@ def main(argv=None):
     for corner, found in clock.items():
         print(f"CLK pin at {CORNERS[corner]}: {found['total_pf'] * 1e3:.1f} fF ({found['pin_pf'] * 1e3:.1f} fF of "
               f"{found['loads']} clock pins, {found['wire_pf'] * 1e3:.1f} fF of wire)")
-    for corner, (_, fanout) in electrical.items():
-        if fanout is not None:
-            print(f"CLK port fanout {fanout} over the design's limit at {CORNERS[corner]}, not counted: "
-                  "the SDC limits its capacitance instead")
     print("violations: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
     print(f"power at {CORNERS['typical']}: {power * 1e3:.4f} mW at a {period:g} ns cycle")
     print(f"flow and timing: {total_cpu:.0f} CPU-s")

@@ -95,8 +95,9 @@ def test_outputs_launch_together_after_the_clock(simulated):
         rising = [edge for edge in rising_edges(record["time"], record[name], vdd / 2) if edge > clock]
         launches.append(rising[0] - clock)
     assert max(launches) - min(launches) < 2e-12
-    # half supply at the register's Liberty delay, later by at most the series resistance times the deck's 10 fF
-    assert 0.771e-9 < launches[0] < 0.771e-9 + 14.06e3 * 10e-15
+    # half supply at the routed block's worst delay, later by at most the series resistance times the deck's 10 fF
+    # and the deck's 10 ps print step
+    assert 0.951e-9 < launches[0] < 0.951e-9 + 12.42e3 * 10e-15 + 10e-12
 
 
 def test_function_sequence_matches_its_expect_file(tmp_path):

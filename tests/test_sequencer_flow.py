@@ -62,35 +62,14 @@ def test_output_path_without_a_clock_tree():
 
 
 def test_electrical_violators_counted_by_pin():
-    assert sequencer_flow.electrical_violations(case("slow.log")) == (2, None)
-    assert sequencer_flow.electrical_violations(case("fast.log")) == (0, None)
+    assert sequencer_flow.electrical_violations(case("slow.log")) == 2
+    assert sequencer_flow.electrical_violations(case("fast.log")) == 0
 
 
-def test_clock_port_fanout_set_aside_but_not_its_capacitance():
-    assert sequencer_flow.electrical_violations(case("slow_direct.log"), clock_limited=True) == (1, 35)
-    assert sequencer_flow.electrical_violations(case("fast_direct.log"), clock_limited=True) == (0, 35)
-    other = case("fast_direct.log").replace("clk                                      10     35",
-                                            "clkbuf_0_clk/X                           10     35")
-    assert sequencer_flow.electrical_violations(other, clock_limited=True) == (1, None)
-
-
-def test_clock_port_fanout_counts_without_a_capacitance_limit():
-    assert sequencer_flow.electrical_violations(case("slow_direct.log")) == (2, None)
-    assert sequencer_flow.electrical_violations(case("fast_direct.log")) == (1, None)
-
-
-@pytest.mark.parametrize("sdc, limit", [
-    ("set_max_fanout 10 [current_design]\nset_max_capacitance 0.11 [get_ports clk]\n", 0.11),
-    ("set_max_capacitance 0.11 [get_ports rst_n]\n", None),
-    ("# set_max_capacitance 0.11 [get_ports clk]\n", None),
-    ("", None)])
-def test_clock_capacitance_limit_of_the_sdc(sdc, limit):
-    assert sequencer_flow.clock_capacitance_limit(sdc) == limit
-
-
-def test_clock_capacitance_limit_garbled_fails():
-    with pytest.raises(FlowError):
-        sequencer_flow.clock_capacitance_limit("set_max_capacitance 0.1l [get_ports clk]\n")
+def test_clock_port_fanout_counts_like_any_pin():
+    # reports of a run whose SDC still held every net to a fanout of 10, CLK included
+    assert sequencer_flow.electrical_violations(case("slow_direct.log")) == 2
+    assert sequencer_flow.electrical_violations(case("fast_direct.log")) == 1
 
 
 def test_violator_outside_a_section_fails():
@@ -202,30 +181,12 @@ def test_figures_printed_last(tmp_path, monkeypatch, capsys):
     assert [line.split(" = ")[0] for line in lines[-4:]] == ["slack_ns", "violations", "clk_to_out_ns", "energy_pj"]
     found = figures("\n".join(lines[-4:]))
     assert found["slack_ns"] == pytest.approx(0.0470, abs=1e-9)
-    # routing 0, antenna 0, unrouted 0, the CLK pin's capacitance at slow 1, fast 0
-    assert found["violations"] == 1
+    # routing 0, antenna 0, unrouted 0; the CLK pin's capacitance at slow, its fanout at both corners
+    assert found["violations"] == 3
     assert found["clk_to_out_ns"] == pytest.approx(0.9530, abs=1e-9)
     assert found["energy_pj"] == pytest.approx(4.9934, abs=1e-4)
     assert "into 17.7 fF" in output and "CLK pin at ff_n40C_1v95: 107.0 fF" in output
-    assert "CLK port fanout 35" in output
     assert (tmp_path / "work/design/config.mk").is_file() and (tmp_path / "work/design/sequencer.sv").is_file()
-
-
-def test_clock_port_fanout_counts_once_the_sdc_drops_its_capacitance_limit(tmp_path, monkeypatch, capsys):
-    root = tmp_path / "root"
-    shutil.copytree(ROOT / "flow", root / "flow")
-    (root / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl/sequencer.sv", root / "rtl")
-    sdc = root / "flow/sequencer.sdc"
-    text = sdc.read_text()
-    assert text.count("set_max_capacitance") == 1
-    sdc.write_text("\n".join(line for line in text.splitlines() if not line.startswith("set_max_capacitance")))
-    monkeypatch.setattr(sequencer_flow, "ROOT", root)
-    assert run_main(tmp_path, monkeypatch, REPORTS) == 0
-    output = capsys.readouterr().out
-    # the CLK pin's capacitance at slow, and its fanout at both corners
-    assert figures(output.splitlines()[-3])["violations"] == 3
-    assert "CLK port fanout" not in output
 
 
 def test_figures_of_a_tree_report_need_the_clock_pin(tmp_path, monkeypatch, capsys):
