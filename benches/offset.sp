@@ -15,7 +15,7 @@ vinbot blp pb dc 0
 * enables
 * the timer's own drivers, fed with the timer's edges at ss, 1.62 V after go (pre falls at 0.65 ns, the pmos
 * pulse runs from 1.62 ns for 0.65 ns at -40 C and 0.53 ns at 85 C, taken here as 0.59 ns, saen rises at
-* 2.03 ns, sar_n falls at 2.36 ns, dlat rises at 2.70 ns); the timer itself would double this bench's cost,
+* 2.03 ns, sar_n falls at 2.41 ns, dlat rises at 2.49 ns); the timer itself would double this bench's cost,
 * and in a column testbench the offset's sigma moved by 0.2 mV between pulses of 0.65 and 0.9 ns
 vpre_in pre_in 0 pwl(0 0 1.60n 0 1.65n {vdd})
 xdpre pre_in pre vdd vss tm_drive
@@ -23,9 +23,9 @@ vsp_in sp_in 0 pwl(0 0 2.57n 0 2.62n {vdd} 3.16n {vdd} 3.21n 0)
 xdsp sp_in saep_n vdd vss tm_drive
 vsn_in sn_in 0 pwl(0 {vdd} 2.98n {vdd} 3.03n 0)
 xdsn sn_in saen vdd vss tm_drive
-vsr_in sr_in 0 pwl(0 0 3.31n 0 3.36n {vdd})
+vsr_in sr_in 0 pwl(0 0 3.36n 0 3.41n {vdd})
 xdsr sr_in sar_n vdd vss tm_buf
-vdl_in dl_in 0 pwl(0 {vdd} 3.65n {vdd} 3.70n 0)
+vdl_in dl_in 0 pwl(0 {vdd} 3.44n {vdd} 3.49n 0)
 xddl dl_in dlat vdd vss tm_drive
 
 * input switches
@@ -52,7 +52,7 @@ xlpi vss saep_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15
 xlns vss saen vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15
 xlrs vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15
 xlpr vss pre vss vss sky130_fd_pr__nfet_01v8 w=32.3 l=0.15
-xldn vss dlat vss vss sky130_fd_pr__nfet_01v8 w=25.2 l=0.15
+xldn vss dlat vss vss sky130_fd_pr__nfet_01v8 w=44.1 l=0.15
 xldp vdd dlat vdd vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15
 clps saep_n 0 4f
 clns saen 0 4f

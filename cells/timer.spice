@@ -61,11 +61,8 @@ xsrd sr sar_n vdd vss tm_buf
 xdwd dh dwlen vdd vss tm_buf
 
 * output latch strobe, reads only
-* one slow rise after the restore starts: the read gate kicks bt as dlat rises, by about 1 mV in a direction
-* set by the last word read, and near the threshold at ss the lines are still resolving until then
-xl1 dc l1 vdd vss tm_inv
-xl2 l1 dlt vdd vss tm_slow
-xln rd dlt act dln vdd vss tm_nand3
+* with the restore latch, so the read gate trips while a 1 is still rising to vdd - vt
+xln rd dc act dln vdd vss tm_nand3
 xld dln dlat vdd vss tm_drive
 
 * write enables, writes with their byte mask only

@@ -257,3 +257,26 @@ CI wall time near its limit
    after the rows, with seven cores idle. Fix: the circuit fault is a slip in the sense
    amplifier's matched pair that the offset_mean row catches; its 200 draws spread over the
    workers (7.7 CPU-minutes, 62 s wall on 8 cores); the next CI run took 26.9 minutes.
+
+Access with the routed sequencer
+   With the routed sequencer's delay in the d_cosim bridge, read access at ss, -40 C came to
+   5.09 ns against 5 ns (``signoff sim`` of the access bench, extracted mat). Causes: the stock
+   clock tree put two levels of clkbuf_16 (0.50 ns) in front of the registers, whose async
+   reset made them dfrtp_1 with their own feedback on the ``go`` net (1.45 ns CLK pin to
+   output, derated); and in the column I/O, a restored 1 at VDD - Vt drove the read gate's
+   1.26 um lvt pull-down so weakly that x took 1 ns to fall. Fixes: no clock buffers in the
+   sequencer, and the toggle in a register of its own (0.951 ns); the read gate's pull-down
+   doubled and ``dlat`` fired with the restore latch (4.78 ns).
+
+Kick of a wide read gate on the offset
+   Doubling the read gate's pull-down as one 2.52 um leg moved the mean offset of 100 draws at
+   ss, 85 C from -0.76 mV to -2.06 mV, outside +/-2 mV: as ``dlat`` rises, the leg's middle
+   node jumps to x and kicks BT through the input device. The leg in the other order kicked
+   the other way (+2.27 mV over 20 draws). Fix: two 1.26 um legs in opposite order, whose kicks
+   cancel (-0.42 and -0.25 mV over 100 draws at -40 C and 85 C).
+
+Fanout limit on the CLK pin
+   Once the CLK pin drove the 35 registers directly, the flow counted two violations: the SDC's
+   design-wide ``set_max_fanout 10`` also bound the CLK port. Fix: the SDC sets no fanout limit
+   (the Liberty's slew and capacitance limits stay, and the CLK pin is held to 0.11 pF), so
+   every violation the reports give is counted.

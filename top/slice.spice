@@ -96,7 +96,7 @@ xrsrc vdd sar_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0 as=0 pd=0 ps=0
 xdinn vss din vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0 as=0 pd=0 ps=0
 xdinp vdd din vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0 as=0 pd=0 ps=0
 xpass vss wen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0 as=0 pd=0 ps=0
-xlatn vss dlat vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0 pd=0 ps=0
+xlatn vss dlat vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0 as=0 pd=0 ps=0
 xlatp vdd dlat vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0 as=0 pd=0 ps=0
 
 * enable wiring across the slice, as in column
