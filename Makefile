@@ -12,7 +12,7 @@ at_vdd = $(if $(VDD),--at vdd=$(VDD))
 
 include rtl/rtl.mk
 
-.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots model-check logic check test
+.PHONY: all packages build stimulus mat tables sim mc bump crossings layout plots flow model-check logic check test
 
 all: build
 
@@ -63,6 +63,10 @@ layout: packages
 plots:
 	python3 scripts/plots.py build/signoff/fringe_shield/spec doc
 	$(PYTHON_EXE) layout/plot.py
+
+# the sequencer through the stock OpenROAD flow, about 4 CPU-minutes; results in build/flow
+flow:
+	python3 scripts/sequencer_flow.py
 
 # the model bench at one corner: parameters from the blocks, the model in Icarus, the transistor read beside it
 model-check: build
