@@ -29,7 +29,8 @@ SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 MODEL = ROOT / "model" / "fringe_shield_model.sv"
 CHECK_BENCH = ROOT / "model" / "model_check_tb.sv"
 
-PARALLEL = 2
+# two ngspice runs at once cost about a fifth more CPU time each on these machines
+PARALLEL = 1
 COLUMNS = 16
 VICTIM = core_stimulus.VICTIM_COLUMN
 LIVE = range(5, 13)
@@ -51,7 +52,7 @@ BUMP_FRACTION = 0.1
 
 # compare deck: the margin sequence's writes and signal reads; the row that each data is written into
 WRITTEN_ROWS = {1: 0, 0: 1}
-WRITE_LEAD = 0.2e-9
+WRITE_LEAD = 0.3e-9
 WRITE_GRID = 25e-12
 WRITE_TOLERANCE = 1e-3
 WRITE_TAIL = 0.5e-9
@@ -80,8 +81,9 @@ AGGRESSOR, NEIGHBOUR = 11, 10
 BANK_HALVES = 2
 BANK_SIZE = 16 * BANK_HALVES
 BANK_GO_NS = 0.2
-BANK_RANGE = 0.024
-BANK_STEPS = 5
+BANK_RANGE = 0.032
+BANK_STEPS = 4
+BANK_RESOLUTION = 2 * BANK_RANGE / 2 ** BANK_STEPS
 BANK_FIRST_STOP_NS = 4.5
 BANK_STEP = "100p"
 BANK_DECISION_DELAY = 1e-9
@@ -145,7 +147,7 @@ def interpolate(x, xs, ys, reach=0.0):
     return ys[-1]
 
 
-def bank_offsets(log, size=BANK_SIZE, resolution=2 * BANK_RANGE / 2 ** BANK_STEPS):
+def bank_offsets(log, size=BANK_SIZE, resolution=BANK_RESOLUTION):
     """Offsets in V from a bank log's 'bank_offset INSTANCE LOW HIGH' lines, one an instance."""
     found = {}
     for number, line in enumerate(log.splitlines(), 1):
@@ -444,13 +446,14 @@ def polyline(points, tolerance=WRITE_TOLERANCE):
 
 def write_waveforms(table, flat):
     """{data: (line points, word-line points, level before the write)} of the compare deck's two writes, each from
-    WRITE_LEAD before its CLK edge until WRITE_TAIL after its word line has fallen, with time counted from that
-    start."""
+    WRITE_LEAD before its word line rises until WRITE_TAIL after it has fallen, with time counted from that start."""
     times = table["time"]
+    low = WORD_LOW_FRACTION * table["v(vdd)"][0]
     waves = {}
     for data, row in WRITTEN_ROWS.items():
-        start = edge(row + 1) * 1e-9 - WRITE_LEAD
-        fall = crossing(times, table[f"v(wlt{row})"], WORD_LOW_FRACTION * table["v(vdd)"][0], falling=True, after=start)
+        word_line = table[f"v(wlt{row})"]
+        start = crossing(times, word_line, low, falling=False, after=edge(row + 1) * 1e-9) - WRITE_LEAD
+        fall = crossing(times, word_line, low, falling=True, after=start)
         stop = min(fall + WRITE_TAIL, edge(row + 2) * 1e-9)
         count = round((stop - start) / WRITE_GRID)
         grid = [start + index * WRITE_GRID for index in range(count + 1)]
@@ -714,6 +717,11 @@ def table_figures(table, vdd, names=TABLE_LEVELS):
     return signals, max(rise, fall) - start
 
 
+def offset_sigma(offsets, resolution=BANK_RESOLUTION):
+    """Sigma of the offsets with Sheppard's correction for brackets of the given width."""
+    return math.sqrt(max(statistics.variance(offsets) - resolution ** 2 / 12, 0.0))
+
+
 def signal_table(levels, signals):
     """(level, signal) pairs, ascending; the 0 V point goes when the written 0 lies within MERGE of it."""
     names = [name for name in TABLE_LEVELS if not (name == "zero" and abs(levels["written0"]) < MERGE)]
@@ -764,7 +772,8 @@ def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
               "plate coupling k at " + ", ".join(f"{level:.2f} V {gain:.3f}" for level, gain in gains),
               "bank offsets (mV): " + " ".join(f"{offset * 1e3:.2f}" for offset in offsets),
               f"bank: {len(offsets)} instances from {min(offsets) * 1e3:.2f} to {max(offsets) * 1e3:.2f} mV, mean "
-              f"{statistics.mean(offsets) * 1e3:.3f} mV, sigma {statistics.stdev(offsets) * 1e3:.3f} mV",
+              f"{statistics.mean(offsets) * 1e3:.3f} mV, sigma {statistics.stdev(offsets) * 1e3:.3f} mV, "
+              f"{offset_sigma(offsets) * 1e3:.3f} mV less the {BANK_RESOLUTION * 1e3:g} mV brackets' own spread",
               "table: " + ", ".join(f"{levels[name]:.4f} V {signals[name] * 1e3:.2f} mV" for name in TABLE_LEVELS),
               f"clock to DOUT {access * 1e9:.3f} ns (table read)"]
     for line_text in report:
@@ -772,7 +781,7 @@ def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
 
     parameters = {"vdd": vdd, "vblp": vblp, "cb_cs": line / cell, "vw1": vw1, "vw0": vw0, "sigma_vw1": spread[1][1],
                   "sigma_vw0": spread[0][1], "k_plate1": k_plate1, "k_plate0": k_plate0, "cc_cb": coupling / line,
-                  "mu_os": statistics.mean(offsets), "sigma_os": statistics.stdev(offsets), "t_access": access,
+                  "mu_os": statistics.mean(offsets), "sigma_os": offset_sigma(offsets), "t_access": access,
                   "dv": signal_table(levels, signals),
                   "leak": ascending(slopes, "leakage")}
     return parameters, reads

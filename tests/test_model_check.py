@@ -134,10 +134,16 @@ def test_zero_point_goes_when_the_written_0_is_near_it():
 
 def test_offsets_from_a_bisection_log():
     offsets = model_check.bank_offsets((CASES / "bank.log").read_text())
-    assert offsets[0] == pytest.approx(-8.25e-3)
-    assert offsets[7] == pytest.approx(2.25e-3)
-    assert statistics.mean(offsets) == pytest.approx(-3.0e-3)
-    assert statistics.stdev(offsets) == pytest.approx(1.5e-3 * (5.25 * 32 / 31) ** 0.5)
+    assert offsets[0] == pytest.approx(-10e-3)
+    assert offsets[3] == pytest.approx(2e-3)
+    assert statistics.mean(offsets) == pytest.approx(-4.0e-3)
+    assert statistics.stdev(offsets) == pytest.approx(4.0e-3 * (1.25 * 32 / 31) ** 0.5)
+
+
+def test_offset_sigma_less_the_brackets_spread():
+    offsets = model_check.bank_offsets((CASES / "bank.log").read_text())
+    assert model_check.offset_sigma(offsets) == pytest.approx(1e-3 * (16 * 1.25 * 32 / 31 - 16 / 12) ** 0.5)
+    assert model_check.offset_sigma([0.002, -0.002] * 16) < statistics.stdev([0.002, -0.002] * 16)
 
 
 @pytest.mark.parametrize("name, message", [("bank_missing.log", "no offset for instance 31"),

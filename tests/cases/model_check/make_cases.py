@@ -144,16 +144,16 @@ def table():
 
 
 def bank():
-    # bisection brackets of 1.5 mV inside +/-24 mV: instance k in bracket 10 + k % 8, so its offset is
-    # -8.25 + 1.5 (k % 8) mV
+    # bisection brackets of 4 mV inside +/-32 mV: instance k in bracket 5 + k % 4, so its offset is
+    # -10 + 4 (k % 4) mV
     lines = ["Note: bank log of a known bisection"]
     for instance in range(32):
-        low = (-24.0 + 1.5 * (10 + instance % 8)) * 1e-3
-        lines.append(f"bank_offset {instance} {low:.6g} {low + 1.5e-3:.6g}")
+        low = (-32.0 + 4.0 * (5 + instance % 4)) * 1e-3
+        lines.append(f"bank_offset {instance} {low:.6g} {low + 4.0e-3:.6g}")
     (HERE / "bank.log").write_text("\n".join(lines) + "\n")
     (HERE / "bank_missing.log").write_text("\n".join(lines[:-1]) + "\n")
-    (HERE / "bank_garbled.log").write_text("\n".join(lines[:5] + ["bank_offset 5 -0.0045 -0.003x"] + lines[7:]) + "\n")
-    (HERE / "bank_open.log").write_text("\n".join(lines[:5] + ["bank_offset 4 -0.0045 -0.0015"] + lines[6:]) + "\n")
+    (HERE / "bank_garbled.log").write_text("\n".join(lines[:5] + ["bank_offset 5 -0.006 -0.002x"] + lines[7:]) + "\n")
+    (HERE / "bank_open.log").write_text("\n".join(lines[:5] + ["bank_offset 4 -0.012 -0.004"] + lines[6:]) + "\n")
 
 
 def broken():
