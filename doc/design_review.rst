@@ -110,10 +110,12 @@ Second round
      - The access row takes the whole sequencer as one flip-flop's clock-to-output and leaves
        out the routed block's clock tree and output buffers.
      - moderate
-     - Not built yet: the sequencer's flow must report its worst CLK-pin to output-pin delay
-       at ss_n40C_1v60, clock tree and buffers included, constrain it, and that delay
-       replaces the d_cosim delay.
-     - *open* (``access_clock_tree`` in ``signoff/pending``).
+     - The sequencer's flow (``scripts/sequencer_flow.py``) constrains CLK pin to output pin
+       to 1.0 ns at ss_n40C_1v60 with the 5 % derate and reports the worst (0.951 ns, wm[1]).
+       The CLK pin drives the registers with no clock buffer, and ``go`` has a register of its
+       own. The d_cosim bridge launches every output at that delay, with dfrtp_1's rise ramp
+       at that output's load (``top/sequencer_cosim.spice``).
+     - ``access`` row at ss_cold; ``slack`` and ``route`` rows.
 
 Review of the first cut
 -----------------------
@@ -228,8 +230,11 @@ Review of the revised plan
    * - P3
      - One Cb/Cs and one feedthrough per corner cannot fit both data within 10 mV.
      - serious
-     - The behavioural model takes the read signal from block reads at five stored levels.
-     - *open*: the model is not built yet (``model`` in ``signoff/pending``).
+     - The behavioural model takes the read signal from block reads at five stored levels,
+       interpolated, with the ideal sharing printed beside it; leakage as a table against
+       stored level; ``k_plate`` for each data; ``sigma_os`` from a bank of separate
+       sense-amplifier instances in one deck.
+     - ``model`` row at every corner; ``model_mc`` stretch row.
    * - P4
      - Magic extracts no coupling between bit lines through a grounded shield, so the residual
        would vanish from every extracted bench.

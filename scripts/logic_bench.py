@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 MODEL = ROOT / "model" / "fringe_shield_model.sv"
-PARAMETERS = ROOT / "tests" / "cases" / "logic" / "model_parameters.txt"
+PARAMETERS = ROOT / "model" / "parameters_tt.txt"
 BENCH_DIR = ROOT / "benches" / "logic"
 
 # bench module and the count it prints last
