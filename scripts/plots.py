@@ -16,6 +16,7 @@ SIZE = (5.0, 3.2)
 DPI = 100
 MARGIN_LIMIT_MV = 30
 RETENTION_LIMIT_US = 20
+READ_CORNERS = ("ss_cold", "tt", "ff_hot")
 
 
 class PlotError(Exception):
@@ -39,6 +40,48 @@ def figure():
     plot, axes = plt.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
     axes.grid(True, linewidth=0.4, alpha=0.5)
     return plot, axes
+
+
+# read signal against the stored level
+
+def parameters(path):
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, *values = line.split()
+            found.setdefault(name, []).append([float(value) for value in values])
+    return found
+
+
+def read_signal(spec, out):
+    folders = [spec / "model_check" / corner for corner in READ_CORNERS if (spec / "model_check" / corner).is_dir()]
+    if not folders:
+        raise PlotError(f"{spec / 'model_check'}: no run folder of {', '.join(READ_CORNERS)}")
+    plot, axes = figure()
+    for folder in folders:
+        found = parameters(folder / "model_parameters.txt")
+        log = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
+        written = re.search(r"written 1 (-?[\d.]+) V, written 0 (-?[\d.]+) V \(compare deck\)", log)
+        reads = {data: re.search(rf"^transistor{data}_mv = (-?[\d.]+)$", log, flags=re.M) for data in (1, 0)}
+        if not written or not all(reads.values()):
+            raise PlotError(f"{folder / 'command.log'}: no written levels or transistor reads")
+        levels = [level for level, _ in found["dv"]]
+        line, = axes.plot(levels, [1e3 * value for _, value in found["dv"]], "o-", markersize=3.5, linewidth=1.2,
+                          label=f"{folder.name}, block reads")
+        vblp, ratio = found["vblp"][0][0], found["cb_cs"][0][0]
+        axes.plot(levels, [1e3 * (level - vblp) / (1 + ratio) for level in levels], "--", linewidth=0.9,
+                  color=line.get_color())
+        axes.plot([float(written[1]), float(written[2])], [float(reads[1][1]), float(reads[0][1])], "x",
+                  markersize=7, color=line.get_color())
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("stored level (V)")
+    axes.set_ylabel("BT - BB at saep_n (mV)")
+    axes.set_title("read signal (dashed: ideal sharing; x: written cell read)", fontsize=9)
+    axes.legend(fontsize=8)
+    plot.savefig(out / "read_signal.png")
+    plt.close(plot)
 
 
 # margin draws
@@ -112,6 +155,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     options.out.mkdir(parents=True, exist_ok=True)
     try:
+        read_signal(options.spec, options.out)
         margin_draws(options.spec, options.out)
         retention_decay(options.spec, options.out)
     except PlotError as error:
