@@ -113,17 +113,18 @@ def test_cli_prints_the_drive(capsys):
 
 
 def test_bridge_is_the_kit_register():
-    """The sequencer's outputs in top/sequencer_cosim.spice: dfxtp_1 at 30 ps of clock slew and 11 fF."""
-    drive = output_drive(KIT.read_text(), "sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", 0.03, 0.011)
-    delay = max(delays("sky130_fd_sc_hd__dfxtp_1", 0.03, 0.011, KIT.read_text()).values())
+    """The sequencer's outputs in top/sequencer_cosim.spice: dfrtp_1 at 0.15 ns of clock slew and 17 fF, every edge
+    at half supply at the flow's worst CLK pin to output delay (0.951 ns) with the rise ramp."""
+    drive = output_drive(KIT.read_text(), "sky130_fd_sc_hd__dfrtp_1", "Q", "CLK", 0.15, 0.017)
+    delay = max(delays("sky130_fd_sc_hd__dfrtp_1", 0.15, 0.017, KIT.read_text()).values())
     text = (ROOT / "top/sequencer_cosim.spice").read_text()
     fired = re.search(r"d_cosim\b.*\bdelay=([\d.]+)n", text)
     ramps = re.search(r"dac_bridge\b.*\bt_rise=([\d.]+)n t_fall=([\d.]+)n", text)
     resistors = re.findall(r"(?m)^r(\w+) \1_drive \1 ([\d.]+)k$", text)
     assert fired and ramps, "no delay on the d_cosim model or no ramps on the dac_bridge"
-    assert float(fired[1]) == pytest.approx(drive["launch_ns"], abs=0.001)
-    assert float(fired[1]) + float(ramps[1]) / 2 == pytest.approx(delay, abs=0.001)
-    assert (float(ramps[1]), float(ramps[2])) == pytest.approx((drive["rise_ns"], drive["fall_ns"]), abs=0.001)
+    assert float(fired[1]) + float(ramps[1]) / 2 == pytest.approx(0.951, abs=0.001)
+    assert 0.951 > delay
+    assert (float(ramps[1]), float(ramps[2])) == pytest.approx((drive["rise_ns"], drive["rise_ns"]), abs=0.001)
     assert len(resistors) == 25
     assert all(float(value) * 1000 == pytest.approx(max(drive["rise_ohm"], drive["fall_ohm"]), rel=1e-3)
                for _, value in resistors)
