@@ -41,6 +41,8 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 1.0
 SENSE_STOP_NS = 3.3
 ACCESS_STOP_NS = 5.5
+# below the lowest supply of the specification's corners the timer is slower, so every window runs to the next edge
+LOWEST_SUPPLY = 1.62
 
 # table reads: stored level of each measured column of row 0
 TABLE_LEVELS = ("written0", "zero", "low", "vblp", "written", "bumped")
@@ -250,6 +252,13 @@ def spice_time(seconds):
     return f"{seconds * 1e9:.6g}n"
 
 
+def windows(vdd):
+    """(sensing, access) windows after a read's CLK edge, in ns."""
+    if vdd < LOWEST_SUPPLY - 1e-9:
+        return PERIOD_NS - 0.5, PERIOD_NS - 0.5
+    return SENSE_STOP_NS, ACCESS_STOP_NS
+
+
 def edge(index):
     """CLK edge of operation `index`, counted from 1, in ns."""
     return FIRST_EDGE_NS + (index - 1) * PERIOD_NS
@@ -314,7 +323,7 @@ def compare_deck(header, netlist, vdd, flat, reads=True):
     if not reads:
         operations = operations[:2]
     cycle_list = stimulus.cycles(operations)
-    stop = edge(4) + SENSE_STOP_NS if reads else edge(3) + 0.1
+    stop = edge(4) + windows(vdd)[0] if reads else edge(3) + 0.1
     probes = ["v(vdd)", "v(saep_n)", "v(wlt0)", "v(wlt1)", f"v(xarr.bt{VICTIM})", f"v(xarr.bb{VICTIM})",
               f"v({storage(0, VICTIM, flat)})", f"v({storage(1, VICTIM, flat)})"]
     probes += [f"v({node})" for column in LIVE for node in latch_nodes(column)]
@@ -353,7 +362,7 @@ def table_deck(header, netlist, vdd, vblp, levels, latches, flat):
               "", "* output latches", "* each DOUT starts at the other level, so both reads switch it",
               f".ic v(xarr.xc{zero}.xrails.xio.x)=0 v(dout{zero})={{vdd}}",
               f".ic v(xarr.xc{one}.xrails.xio.x)={{vdd}} v(dout{one})=0"]
-    lines += control(probes, f"tran {STEP} {spice_time((edge(1) + ACCESS_STOP_NS) * 1e-9)} 0 {STEP}", "table.dat")
+    lines += control(probes, f"tran {STEP} {spice_time((edge(1) + windows(vdd)[1]) * 1e-9)} 0 {STEP}", "table.dat")
     return "\n".join(lines) + "\n"
 
 
@@ -633,13 +642,14 @@ def written_levels(table, vdd, flat):
 
 def transistor_reads(table, vdd):
     """{data: BT - BB at the sensing instant} of the compare deck's reads."""
-    complete("compare", table, (edge(4) + SENSE_STOP_NS) * 1e-9)
+    sense = windows(vdd)[0]
+    complete("compare", table, (edge(4) + sense) * 1e-9)
     times = table["time"]
     split = [top - bottom for top, bottom in zip(table[f"v(xarr.bt{VICTIM})"], table[f"v(xarr.bb{VICTIM})"])]
     reads = {}
     for data, index in ((1, 3), (0, 4)):
         reads[data] = sensing_signal(times, split, table["v(saep_n)"], vdd, edge(index) * 1e-9,
-                                     (edge(index) + SENSE_STOP_NS) * 1e-9)[1]
+                                     (edge(index) + sense) * 1e-9)[1]
     return reads
 
 
@@ -704,9 +714,10 @@ def chord(charges):
 
 def table_figures(table, vdd, names=TABLE_LEVELS):
     """({name: BT - BB at the sensing instant}, CLK to DOUT in s, the slower data's) of the table read."""
-    complete("table", table, (edge(1) + ACCESS_STOP_NS) * 1e-9)
+    sense, access = windows(vdd)
+    complete("table", table, (edge(1) + access) * 1e-9)
     times, strobe = table["time"], table["v(saep_n)"]
-    start, stop = edge(1) * 1e-9, (edge(1) + SENSE_STOP_NS) * 1e-9
+    start, stop = edge(1) * 1e-9, (edge(1) + sense) * 1e-9
     signals = {}
     for name in names:
         column = TABLE_COLUMNS[name]
