@@ -1,11 +1,452 @@
-fringe-shield datasheet
-=======================
+fringe-shield
+=============
 
 fringe-shield is a 256-bit embedded DRAM macro (16 words of 16 bits) on SKY130 for an
-accelerator's scratchpad. Every figure below names the run that made it and whether it comes
-from the schematic, an extracted layout or the model. "Extracted mat" means the drawn mat
-(``layout/mat.py``), extracted by Magic with its capacitance, with the schematic netlists of the
-other blocks.
+accelerator's scratchpad. Its cell is a planar one-transistor, one-capacitor cell: an
+``nfet_01v8`` access device and an ``nfet_01v8`` gate as storage capacitor, with the plate at
+VDD. The columns are open bit lines, and a grounded shield line runs between every two adjacent
+bit lines. A cross-coupled latch senses each column PMOS first against a fixed bit-line
+precharge of 0.45 V (VBLP), and a synchronous sequencer turns the pins into one read, write or
+refresh a cycle.
+
+Every figure in this manual names the run that made it and whether it comes from the
+schematic, the extracted mat or the behavioural model. "Extracted mat" means the drawn mat
+(``layout/mat.py``), extracted by Magic with its capacitance, in place of the array, with the
+schematic netlists of the other blocks.
+
+Block diagram
+-------------
+
+::
+
+    CLK CS WE REF A[3:0] BE[1:0] DIN[15:0] RST_N                       DOUT[15:0]
+      |                                                                    ^
+    +-v--------------------------+  go rd wr ra[3:0] wm[1:0] d[15:0]       |
+    | sequencer (SystemVerilog)  |------------------------------------+    |
+    | command registers, refresh |   pin buffers (input_buffer)       |    |
+    | row counter, owed count    |                                    |    |
+    +----------------------------+                                    |    |
+        | go rd wr wm1 wm0                                            |    |
+    +---v--------+ pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat    |    |
+    | timer      |--------------------------------+                   |    |
+    +------------+                                |                   |    |
+    +-------------+  WLT[7:0] DWLT  +-------------v-------------------v--+-+
+    | row_decoder |---------------->| mat (top): 8 rows, a dummy row,     |
+    | NAND, WL    |                 | 16 columns, shields between BLs     |
+    | drivers     |                 +-------------- BT[15:0] -------------+
+    |             |                 | column slice x16: precharge,        |
+    |             |                 | sense_amp (PMOS first), column_io   |
+    |             |                 +-------------- BB[15:0] -------------+
+    |             |---------------->| mat (bottom): the same, mirrored    |
+    +-------------+  WLB[7:0] DWLB  +-------------------------------------+
+           VDD  VSS  VBLP (fixed supply, 0.45 V, does not track VDD)
+
+The sequencer registers each command on the rising edge of CLK and toggles ``go`` once for
+every operation. The timer is started by each edge of ``go`` and runs the precharge release,
+the word line, the sense phases, the output strobe or the write enables, and the precharge
+again, each step timed by a replica of the path it waits for.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V; the cell plate is VDD
+   * - VBLP
+     - supply
+     - bit-line precharge, 0.45 V at every supply and temperature; it sinks as well as sources
+       current (see `Supplies`_)
+   * - CLK
+     - in
+     - the rising edge samples the command, one operation a cycle; drives the sequencer's 35
+       registers with no clock buffer, 97 fF at ss_n40C_1v60 and 108 fF at ff_n40C_1v95 from the routed sequencer (at most 0.11 pF, which the flow holds it to); the driver must give it an edge of 0.15 ns
+   * - CS, WE
+     - in
+     - CS high and WE low read; CS and WE high write
+   * - REF
+     - in
+     - refresh request (see `Refresh`_)
+   * - A[3:0]
+     - in
+     - word address; A[3] selects the bottom mat
+   * - DIN[15:0], BE[1:0]
+     - in
+     - write data and byte enables; BE[1] enables DIN[15:8] and BE[0] DIN[7:0]
+   * - DOUT[15:0]
+     - out
+     - read data, valid t_access after CLK and held until the next read
+   * - RST_N
+     - in
+     - active low, asynchronous: clears the sequencer, the refresh row counter and the owed
+       count
+
+Operation
+---------
+
+Read
+~~~~
+
+With CS high and WE low at a rising edge of CLK, the addressed word's row is opened. Every
+column of the row shares its cell's charge with its bit line, the sense amplifiers decide
+against the reference lines of the other mat, and the row is restored. DOUT takes the word
+t_access after the edge and holds it until the next read. The read is destructive, so a read
+is also a refresh of its row.
+
+Write
+~~~~~
+
+With CS and WE high, the addressed row is opened as for a read, and the write drivers force
+the bit lines of the bytes whose BE bit is high to DIN. A byte with BE low is sensed and
+restored as read. DOUT keeps the last read word.
+
+Refresh
+~~~~~~~
+
+A REF at a rising edge of CLK with CS low refreshes the row that the sequencer's refresh
+counter points to, and the counter moves on to the next of the 16 rows. A REF that arrives with
+CS high is counted as owed. In each later cycle with CS low, one owed refresh is served, also
+while a new REF arrives in it. The owed count saturates at 31.
+
+Every row must be refreshed within the 20 us retention of the specification. One REF every
+625 ns refreshes all 16 rows in 10 us. A row whose refresh falls due during a burst of cycles
+with CS high waits until the burst ends and the refreshes owed before it have been served.
+Its interval is then 10 us plus the burst plus up to 16 cycles, so CS may stay high for at
+most 9.8 us at a time, and cycles with CS low must follow until the owed count is zero. The
+sequencer bench holds every row to the 20 us window through bursts of up to 980 cycles; the
+longest interval it measured was 19.80 us (logic bench, `Logic`_).
+
+Reset
+~~~~~
+
+RST_N is asynchronous. Assert it only while no operation runs: with CS low, one full cycle
+after the last command or refresh, or at power-up. Asserting it while ``go`` is high brings
+``go`` low, and the timer then runs one refresh of row 0, which keeps the data but would cut
+short an operation in progress. Memory contents are kept through a reset.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - parameter
+     - value
+     - conditions and source
+   * - CLK period
+     - 10 ns minimum
+     - the timer's cycle; every bench runs at 10 ns
+   * - t_access, CLK to DOUT
+     - 4.78 ns at most
+     - ss, 1.62 V, -40 C, the limit 5 ns; extracted mat with the sequencer co-simulated and
+       launched as routed (``access`` row, the CI run of commit 1ad2b0d on 2026-12-21). The model bench's table read gives
+       3.12 ns at tt and 2.62 ns at ff, 85 C.
+   * - inputs valid
+     - from 5 ns after a rising CLK edge to 0.25 ns after the next
+     - the sequencer flow's input constraints at ss_n40C_1v60 and ff_n40C_1v95, met with
+       0.049 ns of setup and 0.263 ns of hold slack at the worst corner (the CI run of commit 1ad2b0d on 2026-12-21)
+   * - CLK pin to the core
+     - 0.951 ns at most
+     - CLK pin to any output of the sequencer at ss_n40C_1v60 with the 5 % derate (wm[1],
+       dfrtp_1 into 17 fF), the flow's budget 1.0 ns; the benches launch every output at this
+       delay
+   * - DOUT hold
+     - until the next read
+     - DOUT is latched in the column I/O and does not change on writes, refreshes or idle
+       cycles
+
+Supplies
+--------
+
+VBLP is a fixed supply that does not track VDD. When the precharge equalizes a column after a
+read or a refresh, the restored line sits near VDD - Vt and the other near 0 V, so the pair
+settles above 0.45 V and VBLP must sink the difference. At tt, a refresh cycle took 0.175 pJ from VBLP and gave back 0.369 pJ (counted at VDD;
+0.097 pC sourced and 0.205 pC sunk), so a source for VBLP must sink about 11 uA net at one
+operation every 10 ns, and more at the start of each precharge (energy bench, schematic
+blocks with the extracted mat, the CI run of commit 1ad2b0d on 2026-12-21). The energy row counts only what VBLP sources.
+
+The idle current is leakage. One microsecond after the last operation, every supply together draws 0.035 uA at tt
+against the project's 0.2 uA (energy bench). At 85 C with fast n-channel devices it rises to
+7.48 uA (ff_hot) and 1.94 uA (fs), and is 0.005 uA at ss_cold and sf (idle bench, printed at
+every corner, the CI run of commit 1ad2b0d on 2026-12-21).
+
+Behavioural model
+-----------------
+
+``model/fringe_shield_model.sv`` is a real-number SystemVerilog model of the macro at its pins,
+for Icarus Verilog. It contains the sequencer as written (``rtl/sequencer.sv``) and a core
+whose cells keep the level they were restored to, with its time and supply. Its parameters are
+read at time 0 from a text file named by the plusarg ``+model_parameters=FILE``; the model
+bench writes one for the corner it runs at. ``+model_seed=N`` draws each column's latch
+offset and each write's spread, and ``+model_verbose`` prints every column of every read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - quantity
+     - in the model
+   * - written level
+     - ``vw1`` for a 1 (VDD less the access device's threshold, since the word line is not
+       boosted) and ``vw0`` for a 0, each with its spread ``sigma_vw1``, ``sigma_vw0``
+   * - stored level
+     - the written level moved by leakage since the last restore, integrated from a table of
+       the storage node's slope against its level (``leak``), and by the plate,
+       ``k_plate1`` or ``k_plate0`` times the change of VDD since the restore
+   * - read signal
+     - BT - BB at the sensing instant (``saep_n`` falling) for a top-mat cell, interpolated in
+       a table at the written 0, 0 V, 0.2 V, VBLP, the written 1 and the bumped 1 (``dv``); the
+       ideal sharing (Vs - VBLP)/(1 + Cb/Cs) with ``cb_cs`` is printed beside it, because one
+       ratio cannot fit both data: the storage gate leaves inversion near the written 1, and a
+       stored 1 has shared only part of its charge by the sensing instant
+   * - neighbours
+     - each adjacent column adds ``cc_cb`` times its line's swing as its latch sets
+   * - latch
+     - decides by the sign of the signal less the column's offset, drawn from
+       N(``mu_os``, ``sigma_os``) with a seed and ``mu_os`` without
+   * - DOUT
+     - the sensed word ``t_access`` after CLK, held until the next read
+
+The model bench (``scripts/model_check.py``, ``make model-check CORNER=...``) measures every
+parameter from the blocks at the corner it runs at, through the sign-off header and netlist:
+the written levels and their spread (a write cycle of the core's control with the column
+slices, then 256 cells with mismatch replaying it), the read-signal table (one read of cells
+set to the six levels from a settled precharge, with the latches' common sources where a
+cycle leaves them), the leakage table and ``k_plate`` (the mat alone, 16 stored levels and a
+10 % supply step), Cb, Cs and ``cc_cb`` (a charge staircase), and ``mu_os`` and ``sigma_os``
+(a bank of 32 sense amplifiers in one deck with mismatch switched on, each found by
+bisection to 4 mV and the sigma corrected for that bracket). It then runs the model on these
+parameters and compares it with a transistor read of a 1 and a 0 written into the same column
+at cycle timing. The row takes the larger error of the two data.
+
+.. list-table:: Model bench, the CI run of commit 1ad2b0d on 2026-12-21 (extracted mat, schematic blocks)
+   :header-rows: 1
+
+   * - corner
+     - 1: model / transistor / ideal (mV)
+     - 0: model / transistor / ideal (mV)
+     - err_mv (limit 10)
+     - written 1 (V)
+     - Cb/Cs
+     - sigma_os (mV)
+   * - tt
+     - 137.1 / 134.3 / 249.9
+     - -202.5 / -203.7 / -252.6
+     - 2.83
+     - 0.933
+     - 0.931
+     - 6.24
+   * - ss_cold
+     - 80.0 / 80.2 / 147.1
+     - -210.3 / -209.8 / -247.4
+     - 0.55
+     - 0.736
+     - 0.947
+     - 6.08
+   * - ff_hot
+     - 191.9 / 187.6 / 350.6
+     - -197.6 / -200.3 / -256.1
+     - 4.34
+     - 1.126
+     - 0.928
+     - 5.61
+   * - sf
+     - 121.9 / 119.7 / 193.7
+     - -217.6 / -215.7 / -248.3
+     - 2.20
+     - 0.828
+     - 0.950
+     - 6.34
+   * - fs
+     - 78.2 / 77.0 / 160.1
+     - -189.5 / -190.3 / -247.8
+     - 1.21
+     - 0.762
+     - 0.948
+     - 6.02
+
+The ideal sharing overstates a stored 1 by 67 to 159 mV and a stored 0 by 32 to 58 mV, so no
+single Cb/Cs fits both. The bank's sigma_os (5.6 to 6.3 mV) is a coarse figure from 32
+instances; the offset row's 100 draws give 4.89 mV at ss, -40 C.
+
+The stretch row's Monte Carlo (``scripts/model_mc.py``) takes the same parameters at 1.5 V and
+reads the model 1,000 times with fixed seeds. Each draw writes a checkerboard, holds every row 10 us (the
+refresh interval), draws every column's offset and every write's level from their spreads,
+and reads the words back. No read failed in 1,000 draws at any of the five corners
+(``model_mc`` stretch row, the CI run of commit 1ad2b0d on 2026-12-21).
+
+Logic
+-----
+
+The sequencer's self-checking bench (``benches/logic/sequencer_tb.sv``) runs the sequencer
+inside the model with directed and fixed-seed random reads, writes with every byte-enable
+pattern, refreshes with REF in busy and idle cycles, bursts with CS high up to 980 cycles, and
+resets in the middle of traffic. It checks every output of the sequencer against a reference
+model of the protocol, the memory's contents and DOUT, and that every row is restored within
+the 20 us window. The reset test (``benches/logic/reset_tb.sv``) drives unknown and toggling
+inputs through four resets and fails on any unknown output after reset. Both run in Icarus
+Verilog through ``scripts/logic_bench.py`` (``make logic``). In the CI run of commit 1ad2b0d on 2026-12-21 the sequencer bench gave 0 failures and the reset test 0 unknown outputs.
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd (``flow/``,
+``scripts/sequencer_flow.py``, ``make flow``) with the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) corners and a derate of 5 % on every delay. Its CLK pin drives the registers
+directly: the flow's clock tree step is told to skip the CLK net, because two levels of
+clock buffers added 0.5 ns to CLK-to-output, which the read access cannot spare. The output
+registers drive the core's pins without port buffers for the same reason. In the CI run of commit 1ad2b0d on 2026-12-21 the routed sequencer had 0.049 ns of setup and 0.774 ns of
+hold slack at the slow corner, 0.684 and 0.263 ns at the fast corner, and no routing,
+antenna, slew or capacitance violation.
+
+The sequencer's own energy is 3.65 pJ a 10 ns cycle at tt_025C_1v80 (the flow's power
+report, with a read or write every cycle, data and address toggling at 0.5 and one REF every
+625 ns, the CI run of commit 1ad2b0d on 2026-12-21). It is stated beside the energy row, which counts the macro's analog core
+and pin buffers only.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from the CI run of commit 1ad2b0d in a fresh clone on 2026-12-21
+(``signoff run signoff/fringe_shield.toml``), unless its row names another run. Worst means
+the worst over the row's corners, temperatures and mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 18 20
+
+   * - parameter
+     - conditions
+     - limit
+     - worst (typical)
+     - source
+   * - words read back wrong
+     - every word written and read with two patterns, tt, ss_cold, ff_hot, sf, fs
+     - 0
+     - 0 (0)
+     - extracted mat, co-simulated sequencer
+   * - sense margin, both data
+     - ss, 1.62 V, -40 C and 85 C, 40 mismatch draws each
+     - >= 30 mV
+     - 63.4 mV at -40 C (85 C: 72.7 mV; medians 79.0 and 87.5 mV)
+     - extracted mat
+   * - sense amplifier offset sigma
+     - ss, 1.62 V, -40 C and 85 C, 100 draws each
+     - <= 8 mV
+     - 4.89 mV at -40 C (85 C: 4.54 mV)
+     - schematic
+   * - mean offset (project row)
+     - as above
+     - +/-2 mV
+     - -0.42 mV at -40 C (85 C: -0.25 mV)
+     - schematic
+   * - neighbour-coupled noise
+     - checkerboard aggressors, every corner
+     - <= 10 mV
+     - 1.96 mV at ff_hot (tt 1.75 mV)
+     - extracted mat
+   * - read access, CLK to DOUT
+     - ss, 1.62 V, -40 C, sequencer launched as routed
+     - <= 5 ns
+     - 4.78 ns
+     - extracted mat, co-simulated sequencer
+   * - retention of a stored 1, bit line at 0 V
+     - ff, 85 C, until the cell's margin is 30 mV
+     - >= 20 us
+     - 1449 us at 1.62 V (1.98 V: 2772 us)
+     - extracted mat
+   * - retention at tt, 70 C (stretch)
+     - as above
+     - >= 1 ms
+     - 7.38 ms
+     - extracted mat
+   * - bump-up margin
+     - written at 1.62 V, read at 1.98 V, every corner
+     - >= 30 mV
+     - 86.2 mV at ff_hot (tt 87.3 mV)
+     - extracted mat
+   * - energy of a row cycle
+     - one refresh cycle, tt, every block's supply, VBLP where it sources
+     - <= 3 pJ
+     - 2.988 pJ; a read cycle with its DOUT load 3.99 pJ
+     - extracted mat
+   * - idle current (project row)
+     - 1 us after the last operation, tt
+     - <= 0.2 uA
+     - 0.035 uA
+     - extracted mat
+   * - model against transistors
+     - read signal of a written 1 and 0, every corner
+     - <= 10 mV
+     - 4.34 mV at ff_hot
+     - model and extracted mat
+   * - model Monte Carlo (stretch)
+     - 1,000 reads at 1.5 V, every corner
+     - 0 failures
+     - 0
+     - model
+   * - sequencer bench, reset test
+     - Icarus, around the model
+     - 0
+     - 0, 0
+     - model
+   * - sequencer slack, violations
+     - routed, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
+     - >= 0 ns, 0
+     - 0.049 ns, 0
+     - routed sequencer
+   * - mat coupling Cc/Cb
+     - the mat's own sign-off (``signoff/mat.toml``), every corner
+     - <= 0.3 %
+     - 0.00023 %
+     - extracted mat alone
+   * - storage capacitance
+     - tt, plate at 1.8 V
+     - -
+     - 32.1 fF at 0 V to 27.5 fF at 0.8 V
+     - schematic cell, a one-off ngspice AC run on 2026-12-21
+   * - cell area
+     - with its share of shield
+     - -
+     - 6.62 um2 (2.300 x 2.880 um)
+     - drawn mat (``make layout``)
+
+The mat's coupling figure is from its own configuration in the same CI run, which ends in
+SIGNOFF PASS with DRC, LVS and extraction clean. The mismatch draws of this run differ from
+those of earlier runs, because the column I/O gained two devices, which moves the draw of every
+device after them.
+
+Stored levels
+~~~~~~~~~~~~~
+
+The levels a read finds on the storage node of the critical cell, from the margin and bump
+benches of the same run (extracted mat). A written 1 sits a threshold below VDD because the
+word line is not boosted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - stored 1
+     - stored 0
+   * - ss, 1.62 V, -40 C, 40 mismatch draws
+     - 717 to 761 mV
+     - -32 to -30 mV
+   * - ss, 1.62 V, 85 C, 40 mismatch draws
+     - 767 to 810 mV
+     - -34 to -32 mV
+   * - tt, written at 1.62 V, read at 1.98 V (bump)
+     - 1076 mV
+     - 224 mV
+
+The bump-up case lifts a stored 0 by about 0.26 V through the plate (72 % of the 0.36 V step),
+so its signal falls to 89 mV against VBLP at tt; the bump row still meets 30 mV with 86.2 mV at
+its worst corner.
+
 
 Design
 ------
@@ -14,22 +455,25 @@ Each cell is an ``nfet_01v8`` access device (W 0.42 um, L 0.5 um) and an ``nfet_
 used as storage capacitor (W 2 um, L 1.5 um, plate at VDD). The storage node carries 32.1 fF at
 0 V falling to 27.5 fF at 0.8 V, with the plate at 1.8 V (tt, the storage gate and the access
 device's junction, small-signal at 1 MHz; a one-off ngspice run of the schematic cell on
-2026-12-21, not part of CI). Two mats of 8 rows on either side of the sense row form open bit lines. A grounded
-metal-1 shield runs between every pair of adjacent bit lines and outside the outer two, and is
-tied to VSS at both ends of the mat. The word lines are poly strapped on metal 2. A cell with its
-share of shield is 2.300 x 2.880 um (6.62 um2); a mat is 39.325 x 28.445 um (``make layout``). Each mat carries a dummy row whose storage nodes are reset to VBLP while the
-bit lines precharge, so that the mat not read gives the reference line the same word-line
-feedthrough and load.
+2026-12-21, not part of CI). Two mats of 8 rows on either side of the sense row form open bit
+lines. A grounded metal-1 shield runs between every pair of adjacent bit lines and outside the
+outer two, and is tied to VSS at both ends of the mat. The word lines are poly strapped on
+metal 2. A cell with its share of shield is 2.300 x 2.880 um (6.62 um2); a mat is 39.325 x
+28.445 um (``make layout``). Each mat carries a dummy row whose storage nodes are reset to VBLP
+while the bit lines precharge, so that the mat not read gives the reference line the same
+word-line feedthrough and load. Data are stored inverted in the bottom mat, because the column
+I/O always drives and reads BT.
 
-A read is destructive. Charge sharing sets the signal, ΔV = (Vs - Vblp)/(1 + Cb/Cs). The
-cross-coupled latch on each column senses PMOS first: for a pulse of ``saep_n`` its
+The cross-coupled latch on each column senses PMOS first. For a pulse of ``saep_n`` its
 ``pfet_01v8_lvt`` pair is isolated from the bit lines and regenerates on its own nodes from a
 current-limited common source, then shares its decision onto the lines, where an lvt nmos latch
 and a small restore latch complete the read. The restore lifts the winning line through lvt
-isolation devices to about vdd - vt, which is all the cell takes. The sequencer registers every
-command on the rising edge of CLK and toggles ``go`` once per operation; a self-timed timer
-started by each edge of ``go`` runs precharge release, word line, the pmos pulse, the nmos and
-restore phases, the output strobe or the write enables, and precharge again.
+isolation devices to about VDD - Vt, which is all the cell takes. The column I/O reads BT
+through a clocked inverter strobed by ``dlat``; its pull-down is split into two legs of opposite
+order, so that the charge each leg's strobe device throws onto BT as ``dlat`` rises cancels.
+
+.. image:: mat_layout.png
+   :width: 90 %
 
 Changes from the published cell
 -------------------------------
@@ -48,9 +492,8 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
    * - supply
      - 2.5 V, word line at the supply
      - 1.62 to 1.98 V, word line at VDD with no boost, because the kit offers no second supply
-       for a boosted word line. A written 1 therefore sits a threshold below VDD (0.89 V at
-       ff, 85 C, 1.62 V: 0.865 V written in the retention bench of the CI run of 2026-12-21,
-       extracted mat).
+       for a boosted word line. A written 1 therefore sits a threshold below VDD (0.865 V at
+       ff, 85 C, 1.62 V in the retention bench of the CI run of commit 1ad2b0d on 2026-12-21, extracted mat).
    * - bit-line precharge
      - half the supply
      - a fixed 0.45 V, near half the written 1, so the latch must sense PMOS first with
@@ -77,82 +520,26 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
      - written at 2.2 V, read at 2.8 and 3.0 V (Table 2)
      - written at 1.62 V, read at 1.98 V.
 
-Pins
-----
 
-.. list-table::
-   :header-rows: 1
+Curves
+------
 
-   * - pin
-     - direction
-     - function
-   * - VDD, VSS
-     - supply
-     - 1.62 to 1.98 V; the cell plate is VDD
-   * - VBLP
-     - supply
-     - bit-line precharge, 0.45 V at every supply and temperature
-   * - CLK
-     - in
-     - the rising edge samples the command; one operation per cycle
-   * - CS, WE
-     - in
-     - CS high and WE low reads; CS and WE high write
-   * - REF
-     - in
-     - refresh request, served in a cycle with CS low; requests met with CS high are counted
-       and served one in each later cycle with CS low
-   * - A[3:0]
-     - in
-     - word address; A[3] selects the bottom mat
-   * - DIN[15:0], BE[1:0]
-     - in
-     - write data and byte enables; a byte not enabled is restored as read
-   * - DOUT[15:0]
-     - out
-     - read data, held until the next read
-   * - RST_N
-     - in
-     - clears the sequencer, the refresh row counter and the owed count
+.. image:: read_signal.png
+   :width: 70 %
 
-Refresh
--------
+The read signal against the stored level at the sensing instant, from the model bench's
+block reads, with the ideal sharing beside it. Block reads at ss, -40 C, tt and ff, 85 C (model bench, the CI run of commit 1ad2b0d on 2026-12-21).
 
-Every row must be refreshed within the 20 us retention of the specification. Sending one REF
-every 625 ns refreshes all 16 rows in 10 us. The sequencer counts up to 31 owed requests, so
-the count never limits a burst; retention does. CS may therefore stay high for at most 9.8 us
-at a time (10 us, less the 16 cycles that the owed refreshes take afterwards), and idle cycles
-must follow at once.
+.. image:: margin_draws.png
+   :width: 70 %
 
-Stored levels
--------------
+The sense margin of each mismatch draw at ss, 1.62 V, on the extracted mat. Each draw deducts its noise; 40 draws at -40 C and 40 at 85 C (margin row, the CI run of commit 1ad2b0d on 2026-12-21).
 
-The levels a read finds on the storage node of the critical cell, from the margin and bump
-benches of the CI run of 2026-12-21 (extracted mat). A written 1 sits a threshold below VDD
-because the word line is not boosted.
+.. image:: retention_decay.png
+   :width: 70 %
 
-.. list-table::
-   :header-rows: 1
+A stored 1 decaying with its bit line held at 0 V, at ff and 85 C, with the level at which
+its margin falls to 30 mV. Retention bench, the CI run of commit 1ad2b0d on 2026-12-21.
 
-   * - condition
-     - stored 1
-     - stored 0
-   * - ss, 1.62 V, -40 C, 40 mismatch draws
-     - 695 to 757 mV
-     - -33 to -30 mV
-   * - ss, 1.62 V, 85 C, 40 mismatch draws
-     - 747 to 804 mV
-     - -34 to -33 mV
-   * - tt, written at 1.62 V, read at 1.98 V (bump)
-     - 1076 mV
-     - 224 mV
-
-The bump-up case lifts a stored 0 by about 0.26 V through the plate (72 % of the 0.36 V step),
-so its signal falls to 91 mV against VBLP; the bump row still meets 30 mV with 88.2 mV at its
-worst corner.
-
-Performance
------------
-
-The specification's rows, their figures and the runs that made them are in the table of the
-README.
+The plots are made by ``make plots`` (``scripts/plots.py`` and ``layout/plot.py``) from the run
+folders of a ``signoff run`` of ``signoff/fringe_shield.toml``.

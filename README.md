@@ -41,51 +41,67 @@ isolation devices to about VDD - Vt, which is all the cell takes without a boost
 
 ## Results
 
-Unless a row says otherwise, every figure is from the `.ci/run` of commit aed7146 in a fresh
-clone on 2026-12-21 (an earlier run of 754b3c7 gave the same figures; later commits change
-documents only) (`signoff run signoff/fringe_shield.toml` and `signoff run
-signoff/mat.toml`). The source column says what was simulated: "extracted mat" means the drawn
+Unless a row says otherwise, every figure is from the `.ci/run` of commit 1ad2b0d in a fresh
+clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
+signoff/mat.toml`); later commits change documents, the open-items list and a comment in one
+fault patch only. The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the sense row's estimated wire loads
 (`top/column.spice`) and one residual coupling capacitor a pair of adjacent lines over the
-shields (`top/core.spice`); "schematic" means schematic netlists only. Worst is the worst over
-the row's corners, temperatures and mismatch draws; a typical figure named "sim" is from a
-`signoff sim` run of the same tree at tt, nominal.
+shields (`top/core.spice`); "schematic" means schematic netlists only; "model" means the
+behavioural model in Icarus. Worst is the worst over the row's corners, temperatures and
+mismatch draws. Both configurations ended in SIGNOFF PASS; `signoff/pending` holds the
+March-pattern self-test and one open finding, neither of which is a row.
 
 | row | limit | worst | at | typical (tt) | source | status |
 |---|---|---|---|---|---|---|
 | function at typical | 0 errors | 0 | tt | 0 | extracted mat, d_cosim sequencer | met |
 | function at every corner | 0 errors | 0 | tt, ss_cold, ff_hot, sf, fs | 0 | extracted mat, d_cosim sequencer | met |
-| sense margin, both data | ≥ 30 mV | 52.6 mV | ss, 1.62 V, −40 °C, draw 38 of 40 (85 °C: 63.1 mV); medians 80.7 and 88.8 mV | 142.7 mV (sim) | extracted mat | met |
-| sense amplifier offset sigma | ≤ 8 mV | 4.87 mV | ss, 1.62 V, −40 °C, 100 draws (85 °C: 4.56 mV) | – (row at ss only) | schematic (sense amplifier with its column's loads) | met |
-| neighbour-coupled noise | ≤ 10 mV | 1.91 mV | ff_hot (ss_cold 1.33, sf 1.64, fs 1.22) | 1.83 mV | extracted mat | met |
-| read access, clock to data | ≤ 5 ns | 4.69 ns | ss, 1.62 V, −40 °C | – (row at ss only) | extracted mat, d_cosim sequencer | met |
-| retention of a stored 1, bit line at 0 V | ≥ 20 us | 1452 us | ff, 85 °C, 1.62 V (1.98 V: 2778 us) | see the stretch row | extracted mat | met |
-| bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 88.2 mV | ff_hot (ss_cold 91.9, sf 89.5, fs 89.8) | 89.2 mV | extracted mat | met |
-| energy of a row cycle | ≤ 3 pJ | 2.985 pJ | tt | 2.985 pJ | extracted mat | met, 0.5 % inside |
-| model against transistors | ≤ 10 mV | – | – | – | – | not built (pending) |
-| sequencer bench, reset test | 0 | – | – | – | – | not built (pending) |
-| sequencer slack, routing | ≥ 0 ns, 0 | – | – | – | – | not built (pending) |
-| stretch: retention at tt, 70 °C | ≥ 1000 us | 7406 us | tt, 70 °C | 7406 us | extracted mat | met |
-| stretch: model Monte Carlo at 1.5 V | 0 failures | – | – | – | – | not built (pending) |
-| project: read_ok in every margin draw | 1 | 1 | all 80 draws | 1 | extracted mat | met |
-| project: mean offset | within ±2 mV | −0.76 mV | ss, 1.62 V, 85 °C (−40 °C: −0.54 mV) | – | schematic | met |
-| project: idle current, 1 us after the last operation | ≤ 0.2 uA | 0.0345 uA | tt | 0.0345 uA | extracted mat | met |
-| project, stretch: idle current at every corner | printed against 0.2 uA | 7.47 uA | ff_hot (fs 2.03, sf 0.0049, ss_cold 0.0040) | 0.0345 uA | extracted mat | printed; over 0.2 uA at ff_hot and fs |
+| sense margin, both data | ≥ 30 mV | 63.4 mV | ss, 1.62 V, −40 °C, draw 15 of 40 (85 °C: 72.7 mV); medians 79.0 and 87.5 mV | – (row at ss only) | extracted mat | met |
+| sense amplifier offset sigma | ≤ 8 mV | 4.89 mV | ss, 1.62 V, −40 °C, 100 draws (85 °C: 4.54 mV) | – (row at ss only) | schematic (sense amplifier with its column's loads) | met |
+| neighbour-coupled noise | ≤ 10 mV | 1.96 mV | ff_hot (ss_cold 1.31, sf 1.59, fs 1.22) | 1.75 mV | extracted mat | met |
+| read access, clock to data | ≤ 5 ns | 4.78 ns | ss, 1.62 V, −40 °C, sequencer launched at its routed delay | – (row at ss only) | extracted mat, d_cosim sequencer | met |
+| retention of a stored 1, bit line at 0 V | ≥ 20 us | 1449 us | ff, 85 °C, 1.62 V (1.98 V: 2772 us) | see the stretch row | extracted mat | met |
+| bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 86.2 mV | ff_hot (ss_cold 90.5, sf 86.8, fs 88.2) | 87.3 mV | extracted mat | met |
+| energy of a row cycle | ≤ 3 pJ | 2.988 pJ | tt | 2.988 pJ | extracted mat | met, 0.4 % inside |
+| model against transistors | ≤ 10 mV | 4.34 mV | ff_hot (ss_cold 0.55, sf 2.20, fs 1.21) | 2.83 mV | model against extracted mat | met |
+| sequencer bench | 0 failures | 0 | Icarus, around the model | 0 | model, `rtl/sequencer.sv` | met |
+| reset test | 0 unknown outputs | 0 | Icarus | 0 | model, `rtl/sequencer.sv` | met |
+| sequencer slack | ≥ 0 ns | 0.049 ns | setup at ss_n40C_1v60, 5 % derate (hold 0.774; ff_n40C_1v95: setup 0.684, hold 0.263) | – | routed sequencer | met |
+| sequencer routing, antenna and design rules | 0 | 0 | both corners | – | routed sequencer | met |
+| stretch: retention at tt, 70 °C | ≥ 1000 us | 7383 us | tt, 70 °C | 7383 us | extracted mat | met |
+| stretch: model Monte Carlo at 1.5 V | 0 failures | 0 | every corner, 1,000 draws each | 0 | model | met |
+| project: read_ok in every margin draw | 1 | 1 | all 80 draws | – | extracted mat | met |
+| project: mean offset | within ±2 mV | −0.42 mV | ss, 1.62 V, −40 °C (85 °C: −0.25 mV) | – | schematic | met |
+| project: idle current, 1 us after the last operation | ≤ 0.2 uA | 0.0349 uA | tt | 0.0349 uA | extracted mat | met |
+| project, stretch: idle current at every corner | printed against 0.2 uA | 7.48 uA | ff_hot (fs 1.94, sf 0.0051, ss_cold 0.0048) | 0.0344 uA | extracted mat (idle bench) | printed; over 0.2 uA at ff_hot and fs |
 | mat: coupling Cc/Cb | ≤ 0.3 % | 0.00023 % | ss_cold (tt 0.00022 %, ff_hot 0.00008 %) | 0.00022 % | extracted mat alone (`signoff/mat.toml`) | met |
 | mat: DRC, LVS, extraction | clean | clean | Magic full rules, the kit's KLayout deck, netgen against `cells/mat.spice` | – | drawn mat | met |
 
-The energy row is met with little room: 2.985 pJ against 3 pJ. Its split at tt, each block on
-its own supply at the same voltage: timer 1.175 pJ, sense amplifiers 1.157 pJ, row decoder
-0.421 pJ, VBLP 0.175 pJ, input buffers 0.053 pJ, mat 0.004 pJ, column I/O 0.000 pJ; a read
-cycle with its output strobe takes 3.854 pJ. The same bench printed at the other corners
-(not judged; the specification names tt): ss_cold 1.967 pJ, sf 2.085 pJ, fs 2.518 pJ, ff_hot
-4.784 pJ. The idle current is leakage: at 85 °C with fast n-channel devices it rises to 2 to
-7.5 uA, over the tt limit; the project row holds at tt only, as the issue sets it.
+The mismatch draws of this run differ from those of the runs before it, because the column
+I/O gained two devices, which moves every later device's draw: the worst margin draw went from
+52.6 mV (draw 38, commit aed7146) to 63.4 mV (draw 15) while the medians fell by about 1.5 mV
+under the read gate's larger input load.
 
-The access row has 0.31 ns left at ss_cold, and the fs crossing at −40 °C reads in 4.78 ns
-(`doc/crossings.rst`). The sequencer's delay in it is still one register's clock-to-output
-from its Liberty (`access_clock_tree` in `signoff/pending`).
+The energy row is met with little room: 2.988 pJ against 3 pJ. Its split at tt, each block on
+its own supply at the same voltage: timer 1.153 pJ, sense amplifiers 1.171 pJ, row decoder
+0.427 pJ, VBLP 0.175 pJ, input buffers 0.053 pJ, column I/O 0.007 pJ, mat 0.003 pJ; a read
+cycle with its output strobe takes 3.991 pJ. The sequencer's own energy, from the flow's power
+report at tt_025C_1v80 with a command every cycle, is 3.65 pJ a cycle; it is stated beside the
+energy row and is not part of it. The idle current is leakage: at 85 °C with fast n-channel
+devices it rises to 2 to 7.5 uA, over the tt limit; the project row holds at tt only.
+
+The access row has 0.22 ns left at ss_cold with the sequencer launched as routed: every output
+of the d_cosim bridge reaches half supply 0.951 ns after CLK, the flow's worst derated CLK pin
+to output delay (`top/sequencer_cosim.spice`). Two changes made room for it (`doc/failures.rst`):
+the sequencer has no clock buffers, and the column I/O's read gate has a stronger pull-down and
+its strobe fires with the restore latch.
+
+The model row compares the behavioural model, on parameters that the model bench measures
+from the blocks at that corner, with a transistor read of a 1 and a 0 written into the same
+column at cycle timing. The ideal charge sharing with the measured Cb/Cs overstates the 1 by
+67 to 159 mV and the 0 by 32 to 58 mV, which the five-level table removes
+(`doc/datasheet.rst`, Behavioural model).
 
 Each margin draw deducts the noise as the noise bench measures it: in one held read, the victim
 (column 7, its neighbours sensing) against a reference column that stores the same data
@@ -108,55 +124,68 @@ Noise Margin and Refresh Time of Planar DRAM Cell for Embedded Application*, Tab
 
 ### Planted faults
 
-| fault | patch | caught by | effect |
+| fault | patch | caught by | effect in the CI run |
 |---|---|---|---|
-| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row of `signoff/fringe_shield.toml` | nominal offset at ss, −40 °C moves from −0.47 mV to −9.5 mV (`signoff sim ... offset --samples 0`); in CI the mean of 100 draws is −9.62 mV at −40 °C and −15.93 mV at 85 °C, against ±2 mV |
-| the shields drawn but never tied to VSS | `tests/faults/shield_open.patch` | `coupling` row of `signoff/mat.toml` | coupling 0.0002 % to 2.91 % at tt (2.84 % ss_cold, 3.01 % ff_hot, CI run); at tt, one `signoff sim` run each: noise 1.83 to 10.15 mV, margin 142.65 to 133.16 mV |
+| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row | mean of 100 draws −9.47 mV at −40 °C and −15.38 mV at 85 °C, against ±2 mV |
+| the precharge's equalizer and both ties entered at ten times their length | `tests/faults/precharge_long_channel.patch` | `model` row | the lines are still off VBLP when a read follows a write: err_mv 134 mV at fs (a written 1 read as −41.8 mV) and 28.2 mV at ss_cold; 3.8 to 8.5 mV at tt, ff_hot and sf |
+| an idle-cycle REF lost while others are owed (the owed count decremented whenever any are owed) | `tests/faults/owed_request_dropped.patch` | `sequencer` row | 6 failures: refreshes owed but never started |
+| the shields drawn but never tied to VSS | `tests/faults/shield_open.patch` | `coupling` row of `signoff/mat.toml` | coupling 0.0002 % to 2.91 % at tt (2.84 % ss_cold, 3.01 % ff_hot, CI run of aed7146); at tt, one `signoff sim` run each: noise 1.83 to 10.15 mV, margin 142.65 to 133.16 mV |
 
 ## Set-up and sign-off
 
 The project needs `signoff`, the sign-off command installed at `/usr/local/bin/signoff`,
-with ngspice, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
-Only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in
-`signoff/pending`, the verdict of `signoff/fringe_shield.toml` is SIGNOFF OPEN; the mat's own
-configuration, `signoff/mat.toml`, ends in SIGNOFF PASS.
+with ngspice, Icarus Verilog, Magic, netgen, KLayout, OpenROAD, Yosys, the kit's
+OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off. Both configurations,
+`signoff/fringe_shield.toml` and the mat's own `signoff/mat.toml`, end in SIGNOFF PASS; items
+in `signoff/pending` that are not rows (the March-pattern self-test, an open finding about the
+start state of two benches) are printed by CI and judged by no check.
 
 Two commands set everything up; each installs the pinned Python packages of
-`requirements.txt` (gdstk, pytest) that it needs:
+`requirements.txt` (gdstk, pytest, matplotlib) that it needs:
 
-    make sim CORNER=tt      # builds, then runs every bench at one corner
+    make sim CORNER=tt      # builds, then runs every circuit bench at one corner
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
 `.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
-aed7146 in a fresh clone on 8 cores (2026-12-21), timed with bash's `time`, took 25.3 minutes
-wall and 169.4 CPU-minutes (165.4 user, 4.0 system); no single simulation took over 9.8
+1ad2b0d in a fresh clone on 8 cores (2026-12-21), timed with bash's `time`, took 26.3 minutes
+wall and 164.3 CPU-minutes (159.6 user, 4.7 system); no single simulation took over 10.8
 minutes. CPU-minutes of a bench below are the sum of its runs' wall times, each run on one
-core, from its run folder (retention: the ngspice CPU that its script prints).
+core, from its run folder.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| function (co-simulated, every word, both patterns) | 5 corners | 44.9 | 9.8 |
-| margin | 80 draws | 64.4 | 1.0 |
-| energy | 5 corners | 18.2 | 3.9 |
-| offset | 200 draws | 9.3 | 0.1 |
-| access (co-simulated) | 1 | 7.5 | 7.5 |
-| bump | 5 corners | 7.0 | 1.8 |
-| noise | 5 corners | 5.2 | 1.1 |
-| retention (hold and read decks) | 3 | 2.2 | 0.8 |
-| circuit fault: offset bench, 200 draws | 200 | 9.8 | 0.1 |
-| mat: coupling and its fault | 6 | 0.9 | 0.1 |
-| pytest | 186 cases | 1.0 | – |
+| function (co-simulated, every word, both patterns) | 5 corners | 50.3 | 10.8 |
+| margin | 80 draws | 58.2 | 1.1 |
+| model_check | 5 corners | 7.6 | 1.6 |
+| model_mc | 5 corners | 7.8 | 1.7 |
+| offset | 200 draws | 5.9 | 0.0 |
+| access (co-simulated) | 1 | 5.6 | 5.6 |
+| bump | 5 corners | 5.3 | 1.3 |
+| noise | 5 corners | 3.6 | 0.8 |
+| energy | 1 | 2.8 | 2.8 |
+| flow (OpenROAD, two threads) | 1 | 2.3 wall, about 3.6 CPU | 2.3 |
+| idle | 5 corners | 1.5 | 0.3 |
+| retention (hold and read decks) | 3 | 1.0 | 0.4 |
+| logic (Icarus) | 1 | 0.1 | 0.1 |
+| circuit fault on the offset row, 200 draws | 200 | 6.3 | 0.1 |
+| circuit fault on the model row | 5 corners | 7.7 | 1.6 |
+| logic fault on the sequencer row | 1 | 0.1 | 0.1 |
+| pytest | 283 cases | 1.2 | – |
 
 ## Commands
 
 | command | runs |
 |---|---|
-| `make sim CORNER=tt` | every bench at one corner (tt, ss, ff, sf, fs; ss means ss_cold, ff means ff_hot), nominal |
+| `make sim CORNER=tt` | every circuit bench (function, offset, margin, noise, access, retention, bump, energy, idle) at one corner (tt, ss, ff, sf, fs; ss means ss_cold, ff means ff_hot), nominal |
 | `make mc CORNER=ss VDD=1.62` | the mismatch benches (margin, offset), `SAMPLES` draws (40 by default) |
 | `make bump` | the bump-up bench at `CORNER` |
 | `make layout` | draws the mat into `build/gds/mat.gds` and prints the cell and mat sizes |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (outside CI) |
-| `make model-check` | not built yet: the behavioural model |
+| `make model-check CORNER=tt` | the model bench at one corner: the model's parameters from the blocks, the model against a transistor read of written cells |
+| `make logic` | the sequencer's self-checking bench and reset test around the model, in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, with its timing, checks and power |
+| `make plots` | the datasheet's plots from the last `signoff run` and the drawn mat |
 | `make tables` | the gm/ID, leakage and delay tables in `scripts/tables/` from ngspice sweeps |
 | `make check` | the pytest cases only |
 | `make test` | what CI runs after its set-up |
@@ -168,9 +197,11 @@ core, from its run folder (retention: the ngspice CPU that its script prints).
 | `cells/` | one leaf block a file, hand-written SPICE (`mat.spice` is written by `scripts/mat_netlist.py`) |
 | `top/` | `column.spice`, `core.spice` and the sequencer's d_cosim wrapper, included by the benches |
 | `rtl/` | `sequencer.sv` and its co-simulation wrapper |
+| `model/` | the behavioural model `fringe_shield_model.sv`, its benches, and the parameter file at tt that the logic bench reads |
+| `flow/` | the sequencer's flow configuration, SDC and hooks |
 | `layout/` | `mat.py` (draws the mat with gdstk), `unshielded.py` and `wordline_delay.py` |
-| `benches/` | one ngspice deck a row, `crossings.toml`; `stim/` holds stimuli written by `scripts/stimulus.py` and `scripts/core_stimulus.py` |
+| `benches/` | one ngspice deck a row, `crossings.toml`; `stim/` holds stimuli written by `scripts/stimulus.py` and `scripts/core_stimulus.py`; `logic/` the sequencer's Icarus benches |
 | `scripts/` | device tables, stimulus generation and the benches' measurement code |
 | `signoff/` | the configurations, the copy of the locked limits, and `pending` |
 | `tests/` | pytest cases; `cases/` holds inputs the project writes itself, `faults/` the planted faults |
-| `doc/` | `datasheet.rst`, `crossings.rst`, `design_review.rst`, `failures.rst`, `mat_layout.png` |
+| `doc/` | `datasheet.rst` (the reference manual), `crossings.rst`, `design_review.rst`, `failures.rst`, and the datasheet's plots |
