@@ -43,8 +43,10 @@ isolation devices to about VDD - Vt, which is all the cell takes without a boost
 
 Unless a row says otherwise, every figure is from the `.ci/run` of commit 1ad2b0d in a fresh
 clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
-signoff/mat.toml`); later commits change documents, the open-items list and a comment in one
-fault patch only. The source column says what was simulated: "extracted mat" means the drawn
+signoff/mat.toml`); the later commits change documents, the open-items list, the comment of one
+fault patch and the line numbers of another only. The CI run of the last of them (3c17c2b,
+27.0 minutes wall, 170.3 CPU-minutes) gave the same figures and SIGNOFF PASS for both
+configurations. The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the sense row's estimated wire loads
 (`top/column.spice`) and one residual coupling capacitor a pair of adjacent lines over the
