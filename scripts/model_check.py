@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import core_stimulus  # noqa: E402
 import stimulus  # noqa: E402
-from retention import GMIN, MeasureError, crossing, flat_names, read_table, subckt_ports, value_at  # noqa: E402
+from retention import GMIN, MeasureError, complete, crossing, flat_names, read_table, subckt_ports, value_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "top" / "slice.spice"
@@ -619,11 +619,6 @@ def run_deck(directory, name, deck, records=()):
         detail = errors[0] if errors else f"exit status {code}"
         raise MeasureError(f"{name}: ngspice failed ({detail}); see {log_path}")
     return log, {record: read_table(directory / record) for record in records}
-
-
-def complete(name, table, stop):
-    if table["time"][-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{name}: transient ended at {table['time'][-1]:.4g} s, before {stop:.4g} s")
 
 
 # measurements
