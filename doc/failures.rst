@@ -280,3 +280,9 @@ Fanout limit on the CLK pin
    design-wide ``set_max_fanout 10`` also bound the CLK port. Fix: the SDC sets no fanout limit
    (the Liberty's slew and capacitance limits stay, and the CLK pin is held to 0.11 pF), so
    every violation the reports give is counted.
+
+Retention at 25 C outlasting its record
+   ``make sim CORNER=tt`` stopped at the retention bench: at tt and 25 C the stored 1 was still
+   at 0.654 V after the 50 ms hold record, above its 30 mV level of 0.509 V, so the script found
+   no crossing and failed. Cause: the record was sized for 85 C and 70 C. Fix: where the node
+   has not crossed, the script holds a second record of 2 s (103.5 ms read at tt, 1.62 V).
