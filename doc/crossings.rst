@@ -6,7 +6,9 @@ crossings that its ranges allow: slow and cold, fast and hot at low supply, and 
 transistors. ``make crossings`` runs them with ``signoff sim benches/crossings.toml BENCH --corner
 CORNER --samples 0`` for the offset, margin, noise, access, retention and bump benches. The
 figures below come from that run on 2026-12-21 (one folder a corner, logs kept outside the
-repository), on the tree of this commit except where a row says otherwise. Every figure is
+repository), on the tree of commit aed7146, before the column I/O's read gate, the timer's output
+strobe and the sequencer's launch delay were changed (commits 02c185f and 5742409); only the
+access bench at fs, -40 C was run again on the later tree (see below). Every figure is
 nominal (no mismatch draw). The circuits are the schematic blocks of ``cells/`` with the
 extracted netlist of the drawn mat (``build/gds/mat.gds``, Magic extraction with coupling
 capacitance) in their place of the array.
@@ -118,10 +120,13 @@ What the run shows
 ------------------
 
 * Every block works at every crossing and every row measured there is met.
-* fs at -40 C is the worst crossing for read margin (79.4 mV) and access time (4.78 ns, 0.22 ns
-  inside the limit): the slow p-channel half of the sense amplifier and of the timer's edges.
-  Its access time is 0.09 ns later than ss_cold's. Both are near the 5 ns limit, and the
-  clock-tree allowance of ``signoff/pending`` (``access_clock_tree``) has to fit in what is left.
+* On the tree of aed7146, fs at -40 C was the worst crossing for read margin (79.4 mV) and
+  access time (4.78 ns, 0.09 ns later than ss_cold's), with the sequencer taken as one
+  register (0.771 ns). On the tree of commit 91ca176, with the sequencer launched at its routed
+  delay (0.951 ns) and the new read gate, ``signoff sim benches/crossings.toml access --corner
+  fs_cold`` gave 4.42 ns on 2026-12-21 (extracted mat), against 4.78 ns at ss_cold in CI: the
+  stronger pull-down helps most where the n-channel devices are fast. The other benches were
+  not run again at the crossings after that change.
 * The rc crossings give the same figures as their process corners. The design holds no resistor
   or capacitor from the kit: the storage capacitor is an nfet gate, and the wire loads are fixed
   estimates (``top/column.spice``, ``top/core.spice``) or the mat's extracted capacitance, none
@@ -144,4 +149,4 @@ What was not run here
   both at the five corners of the lock, see the README): the
   function bench is the longest of the project, and the crossings ask for the shortest bench of
   each block. The read and write paths of every block are in the margin bench.
-* The sequencer: it is not built yet (``signoff/pending``).
+* The sequencer: it has no SPICE corner; its flow times it at ss_n40C_1v60 and ff_n40C_1v95.
