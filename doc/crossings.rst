@@ -122,7 +122,7 @@ What the run shows
 * Every block works at every crossing and every row measured there is met.
 * On the tree of aed7146, fs at -40 C was the worst crossing for read margin (79.4 mV) and
   access time (4.78 ns, 0.09 ns later than ss_cold's), with the sequencer taken as one
-  register (0.771 ns). On the tree of commit 91ca176, with the sequencer launched at its routed
+  register (0.771 ns). On the tree of commit 93431e1, with the sequencer launched at its routed
   delay (0.951 ns) and the new read gate, ``signoff sim benches/crossings.toml access --corner
   fs_cold`` gave 4.42 ns on 2026-12-21 (extracted mat), against 4.78 ns at ss_cold in CI: the
   stronger pull-down helps most where the n-channel devices are fast. The other benches were
