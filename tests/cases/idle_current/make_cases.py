@@ -41,7 +41,7 @@ def write_case(name, comment, sign=1.0, columns=("go", "vdd", "mat", "vblp"), st
 
 
 write_case("vblp_pulses", "VBLP sinks 4.5 uA and sources 3.5 uA over the read's cycle, peaks 300 and 200 uA")
-write_case("vblp_reversed", "vblp_pulses with VBLP's current reversed: sinks 3.5 uA, sources 4.5 uA, peaks 200 and 300 uA",
-           sign=-1.0)
+write_case("vblp_reversed", "vblp_pulses with VBLP's current reversed: sinks 3.5 uA, sources 4.5 uA, "
+           "peaks 200 and 300 uA", sign=-1.0)
 write_case("no_vblp", "vblp_pulses without the i(vblp) column", columns=("go", "vdd", "mat"))
 write_case("vblp_short", "vblp_pulses cut at 11 ns, before the read's cycle ends", stop=11.0)
