@@ -42,10 +42,10 @@ cdout5 dout5 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vsaep_n) v(wlt0) v(wlt1) v(xarr.bt7) v(xarr.bb7) v(xarr.bt11) v(xarr.bb11) v(dout7) v(xarr.xmt.xc0_7_sn) v(xarr.xmt.xc1_7_sn)
+save v(vdd) v(vsaep_n) v(saep_n) v(wlt0) v(wlt1) v(xarr.bt7) v(xarr.bb7) v(xarr.bt11) v(xarr.bb11) v(dout7) v(xarr.xmt.xc0_7_sn) v(xarr.xmt.xc1_7_sn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata margin.txt v(vdd) v(vsaep_n) v(wlt0) v(wlt1) v(xarr.bt7) v(xarr.bb7) v(xarr.bt11) v(xarr.bb11) v(dout7) v(xarr.xmt.xc0_7_sn) v(xarr.xmt.xc1_7_sn)
+wrdata margin.txt v(vdd) v(vsaep_n) v(saep_n) v(wlt0) v(wlt1) v(xarr.bt7) v(xarr.bb7) v(xarr.bt11) v(xarr.bb11) v(dout7) v(xarr.xmt.xc0_7_sn) v(xarr.xmt.xc1_7_sn)
 .endc
 .end

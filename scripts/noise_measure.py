@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Coupled noise on the victim's differential: its change less a reference column's change in the same held read."""
+"""Coupled noise on the victim's differential: its change less a reference column's change in the same held read.
+Also the charge sharing of a stored 1 on the held victim."""
 
 import argparse
 import sys
@@ -12,6 +13,11 @@ from function_check import CheckError, read_record, value_at  # noqa: E402
 DATA = (1, 0)
 ROLES = ("signal", "held")
 WINDOW_END = 0.9
+# the settled split is read as the word line leaves 98 % of the supply, above its ringing and ahead of the feedthrough
+# of its fall
+SETTLE_START = 0.98
+SETTLE_SPAN = 1e-9
+CURVE = [step * 1e-10 for step in range(3, 16)]
 
 
 def read_reads(path):
@@ -121,6 +127,67 @@ def held_noise(record, period, reads, names):
     return result
 
 
+def sharing(record, period, reads, names):
+    """{figure: value} of the victim's split in the held read of a stored 1, in mV where the name says so. The curve
+    and the sensing instant, the live strobe's fall, are timed from the word line's rise through half the supply.
+    Settled is the split where the word line begins to fall, at its last crossing of SETTLE_START of the supply before
+    it falls through half; drift is the split's change over the SETTLE_SPAN before that."""
+    columns(record, "time", names.supply, names.strobe, names.live_strobe)
+    times = record["time"]
+    split = differential(record, *names.victim)
+    edge, row = reads[1, "held"]
+    stop = edge + period
+    vdd = value_at(times, record[names.supply], edge)
+    if low := [time for time, value in zip(times, record[names.strobe]) if edge <= time < stop and value < vdd / 2]:
+        raise CheckError(f"{names.strobe} goes low in the held read of a stored 1 at {low[0] * 1e9:.3f} ns")
+
+    # word line edges
+    line = names.word_line.format(row=row)
+    columns(record, line)
+    rises = [time for time in crossings(times, record[line], vdd / 2, rising=True) if edge <= time < stop]
+    if len(rises) != 1:
+        raise CheckError(f"{line} rises {len(rises)} times in the held read of a stored 1 at {edge * 1e9:.3f} ns, "
+                         "not once")
+    rise = rises[0]
+    fall = next((time for time in crossings(times, record[line], vdd / 2, rising=False) if time > rise), None)
+    if fall is None:
+        raise CheckError(f"{line} rises at {rise * 1e9:.3f} ns and does not fall before the record ends")
+    starts = [time for time in crossings(times, record[line], SETTLE_START * vdd, rising=False) if rise < time <= fall]
+    if not starts:
+        raise CheckError(f"{line} never reaches {SETTLE_START * vdd:.3f} V between {rise * 1e9:.3f} and "
+                         f"{fall * 1e9:.3f} ns")
+    settled_at = starts[-1]
+
+    # sensing instant
+    sensed = falls(times, record[names.live_strobe], vdd / 2, edge, stop)
+    if len(sensed) != 1:
+        raise CheckError(f"{names.live_strobe} falls {len(sensed)} times in the held read of a stored 1, not once")
+    sense = sensed[0]
+    if not rise < sense < settled_at:
+        raise CheckError(f"{names.live_strobe} falls at {sense * 1e9:.3f} ns, outside the word line's pulse from "
+                         f"{rise * 1e9:.3f} to {settled_at * 1e9:.3f} ns")
+    if rise + max(CURVE[-1], SETTLE_SPAN) > settled_at:
+        raise CheckError(f"{line} begins to fall {(settled_at - rise) * 1e9:.3f} ns after its rise, "
+                         "before the curve ends")
+
+    settled = value_at(times, split, settled_at)
+    if settled <= 0:
+        raise CheckError(f"the split of a stored 1 settles at {1000 * settled:.3f} mV: a stored 1 must split positive")
+    share = value_at(times, split, sense)
+    negative = record[names.victim[1]]
+    figures = {
+        "share1_mv": 1000 * share,
+        "share1_settled_mv": 1000 * settled,
+        "share1_fraction": share / settled,
+        "share1_sense_ns": 1e9 * (sense - rise),
+        "share1_drift_mv": 1000 * (settled - value_at(times, split, settled_at - SETTLE_SPAN)),
+        "share1_negative_line_mv": 1000 * (value_at(times, negative, sense) - value_at(times, negative, settled_at)),
+    }
+    for delay in CURVE:
+        figures[f"share1_{round(delay * 1e12)}ps_mv"] = 1000 * value_at(times, split, rise + delay)
+    return figures
+
+
 RECORD = "wrdata file with time, the supply, the held group's strobe, the read rows' word lines and both columns' bit lines"
 
 
@@ -146,17 +213,22 @@ def lowered(options, *names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    add_arguments(parser)
-    options = lowered(parser.parse_args(argv))
+    add_arguments(parser, RECORD + " and the live columns' strobe")
+    parser.add_argument("--live-strobe", default="saep_n", help="the timer's saep_n, which the live columns take")
+    options = lowered(parser.parse_args(argv), "live_strobe")
     try:
         period, reads = read_reads(options.reads)
-        noise = held_noise(read_record(options.record), period, reads, options)
+        record = read_record(options.record)
+        noise = held_noise(record, period, reads, options)
+        shared = sharing(record, period, reads, options)
     except CheckError as error:
         print(f"noise_measure: {error}", file=sys.stderr)
         return 1
     for data in DATA:
         print(f"noise{data}_mv = {1000 * noise[data]:.3f}")
     print(f"noise_mv = {1000 * max(noise.values()):.3f}")
+    for name, value in shared.items():
+        print(f"{name} = {value:.4f}" if name.endswith(("_fraction", "_ns")) else f"{name} = {value:.3f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the noise measure's test records beside this file: python3 tests/cases/noise_measure/make_cases.py"""
 
+import math
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -19,7 +20,9 @@ SIGNAL = {1: 0.150, 0: -0.200}
 # a write of each row with its strobe, before the reads
 WRITES = [(2.0, 0), (5.0, 1)]
 COLUMNS = ["time", "v(vdd)", "v(vsaep_n)", "v(wlt0)", "v(wlt1)", "v(xarr.bt7)", "v(xarr.bb7)", "v(xarr.bt11)",
-           "v(xarr.bb11)"]
+           "v(xarr.bb11)", "v(saep_n)"]
+# the live columns' saep_n falls through half VDD this long after the read's word line does
+LIVE_SENSE = 0.45
 
 
 def ramp(time, start, length):
@@ -46,6 +49,13 @@ def strobe(time, fired):
     return VDD * (1 - max(ramp(time, start, EDGE) - ramp(time, start + 1.0, EDGE) for start in starts))
 
 
+def live_strobe(time, sense=LIVE_SENSE, extra=(), skipped=None):
+    """The timer's saep_n: a 1 ns pulse low in the writes and in every read but a skipped (data, role), held or not."""
+    starts = [start + 1.0 for start, _ in WRITES]
+    starts += [edge + 1.0 + sense for edge, _, data, role in READS if (data, role) != skipped] + list(extra)
+    return VDD * (1 - max(ramp(time, start, EDGE) - ramp(time, start + 1.0, EDGE) for start in starts))
+
+
 def split(time, bumps, offset):
     """A column's differential: charge sharing in each read, a constant offset, and bumps in the held reads, each
     (ns after the word line's rise, V)."""
@@ -62,7 +72,7 @@ def split(time, bumps, offset):
 def row(time, victim, reference, fired=(), extra=()):
     one, two = split(time, victim, 0.0), split(time, reference, 0.005)
     words = [VDD, strobe(time, fired), word_line(time, 0), word_line(time, 1), VBLP + one / 2, VBLP - one / 2,
-             VBLP + two / 2, VBLP - two / 2, *(function(time) for function in extra)]
+             VBLP + two / 2, VBLP - two / 2, live_strobe(time), *(function(time) for function in extra)]
     return " ".join([f"{time * 1e-9:.5e}", *(f"{word:.6f}" for word in words)])
 
 
@@ -117,3 +127,64 @@ def write_fall_case(name, feedthrough=-0.010):
 
 # the victim alone takes 10 mV of feedthrough over the fall
 write_fall_case("late_fall")
+
+
+# a stored 1's held read shares as 200 mV (1 - exp(-t / 0.3 ns)) + 2 mV/ns t, t from the word line's 50 % point,
+# and takes 20 mV of feedthrough as the line falls. The signal read of the 1 shares with a slower 0.6 ns.
+SHARE = 0.200
+SHARE_TAU = 0.3
+SHARE_DRIFT = 0.002
+FALL_FEEDTHROUGH = -0.020
+
+
+def shared(time, edge, size, tau, drift=0.0):
+    rise = edge + 1.0
+    since = time - (rise + EDGE / 2)
+    if since <= 0:
+        return 0.0
+    value = size * (1 - math.exp(-since / tau)) + drift * since
+    if time > rise + WIDTH:
+        value += FALL_FEEDTHROUGH * (1 - word_line(time, 0) / VDD)
+    return value
+
+
+def sharing_split(time):
+    (signal_edge, *_), (zero_edge, *_), (held_edge, *_), (held_zero_edge, *_) = READS
+    if signal_edge <= time < signal_edge + PERIOD:
+        return shared(time, signal_edge, 0.150, 2 * SHARE_TAU)
+    if held_edge <= time < held_edge + PERIOD:
+        return shared(time, held_edge, SHARE, SHARE_TAU, SHARE_DRIFT)
+    for edge in (zero_edge, held_zero_edge):
+        if edge <= time < edge + PERIOD:
+            return SIGNAL[0] * ramp(time, edge + 1.0 + EDGE, 1.0)
+    return 0.0
+
+
+def write_sharing_case(name, sense=LIVE_SENSE, extra_falls=(), skipped=None, live=True, width=WIDTH):
+    """Both held columns share alike, so the noise is zero; 5 ps steps over the held read of the 1, whose word line
+    may be cut to width."""
+    held_edge = READS[2][0]
+    fine = {round(held_edge + step * 0.005, 6) for step in range(int(PERIOD / 0.005))}
+    columns = COLUMNS if live else COLUMNS[:-1]
+    lines = [HEADER, " ".join(columns)]
+    for time in sorted({round(index * STEP, 6) for index in range(int(round(STOP / STEP)) + 1)} | fine):
+        value = sharing_split(time)
+        line_zero = word_line(time, 0)
+        if held_edge <= time < held_edge + PERIOD:
+            line_zero = VDD * (ramp(time, held_edge + 1.0, EDGE) - ramp(time, held_edge + 1.0 + width, EDGE))
+        words = [VDD, strobe(time, ()), line_zero, word_line(time, 1), VBLP + value / 2, VBLP - value / 2,
+                 VBLP + value / 2, VBLP - value / 2]
+        if live:
+            words.append(live_strobe(time, sense, [held_edge + 1.0 + sense + after for after in extra_falls], skipped))
+        lines.append(" ".join([f"{time * 1e-9:.6e}", *(f"{word:.7f}" for word in words)]))
+    (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+write_sharing_case("sharing")
+write_sharing_case("sharing_late", sense=0.9)
+write_sharing_case("no_live_strobe", live=False)
+write_sharing_case("sensed_twice", extra_falls=(2.0,))
+write_sharing_case("never_sensed", skipped=(1, "held"))
+write_sharing_case("short_pulse", width=1.2)
+write_case("victim_fired_one", fired=(1,))
+write_case("cut_in_held_one", stop=34.0)
