@@ -160,11 +160,12 @@ def sharing_split(time):
     return 0.0
 
 
-def write_sharing_case(name, sense=LIVE_SENSE, extra_falls=(), skipped=None, live=True, width=WIDTH):
-    """Both held columns share alike, so the noise is zero; 5 ps steps over the held read of the 1, whose word line
-    may be cut to width."""
+def write_sharing_case(name, sense=LIVE_SENSE, extra_falls=(), skipped=None, live=True, width=WIDTH, fine=False):
+    """Both held columns share alike, so the noise is zero. The held read of the 1 has its word line cut to width
+    and, if fine, 5 ps steps over its pulse."""
     held_edge = READS[2][0]
-    fine = {round(held_edge + step * 0.005, 6) for step in range(int(PERIOD / 0.005))}
+    steps = range(int(1.0 / 0.005), int((1.2 + WIDTH) / 0.005)) if fine else []
+    fine = {round(held_edge + step * 0.005, 6) for step in steps}
     columns = COLUMNS if live else COLUMNS[:-1]
     lines = [HEADER, " ".join(columns)]
     for time in sorted({round(index * STEP, 6) for index in range(int(round(STOP / STEP)) + 1)} | fine):
@@ -180,8 +181,8 @@ def write_sharing_case(name, sense=LIVE_SENSE, extra_falls=(), skipped=None, liv
     (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
-write_sharing_case("sharing")
-write_sharing_case("sharing_late", sense=0.9)
+write_sharing_case("sharing", fine=True)
+write_sharing_case("sharing_late", sense=0.9, fine=True)
 write_sharing_case("no_live_strobe", live=False)
 write_sharing_case("sensed_twice", extra_falls=(2.0,))
 write_sharing_case("never_sensed", skipped=(1, "held"))
