@@ -82,8 +82,13 @@ def function_sequence():
 
 
 def access_sequence():
-    return [write(3, 0xFFFF), write(4, 0x0000), write(12, 0x0000), write(11, 0xFFFF),
-            read(12), read(3), read(11), read(4)]
+    """Top 1, bottom 1, bottom 0 and top 0, each turning all of DOUT over after a read of the other mat.
+
+    The read of row 13 only sets DOUT, and the first read of row 4 only puts the top mat between the two
+    bottom-mat reads, so the timed read of row 4 is its second.
+    """
+    writes = [write(3, 0xFFFF), write(12, 0x0000), write(11, 0xFFFF), write(13, 0x0000), write(4, 0x0000)]
+    return writes + [read(13), read(3), read(12), read(4), read(11), read(4)]
 
 
 def energy_sequence():
