@@ -82,13 +82,16 @@ def function_sequence():
 
 
 def access_sequence():
-    """Top 1, bottom 1, bottom 0 and top 0, each turning all of DOUT over after a read of the other mat.
+    """Every mat-and-data case turning all of DOUT over after a read of the other mat, once on each edge of GO.
 
-    The read of row 13 only sets DOUT, and the first read of row 4 only puts the top mat between the two
-    bottom-mat reads, so the timed read of row 4 is its second.
+    GO toggles once an operation, and its two edges take different paths through the timer. The first read only
+    sets DOUT, the 4th and 10th leave it as it is and the 7th follows a read of its own mat; each of the other
+    eight follows the other mat and times one case on one edge.
     """
-    writes = [write(3, 0xFFFF), write(12, 0x0000), write(11, 0xFFFF), write(13, 0x0000), write(4, 0x0000)]
-    return writes + [read(13), read(3), read(12), read(4), read(11), read(4)]
+    top1, bottom1, top0, bottom0 = 3, 12, 4, 11
+    writes = [write(top1, 0xFFFF), write(bottom1, 0x0000), write(bottom0, 0xFFFF), write(top0, 0x0000)]
+    reads = [bottom1, top1, bottom1, top0, bottom0, top0, top1, bottom1, top1, bottom0, top0, bottom0]
+    return writes + [read(row) for row in reads]
 
 
 def energy_sequence():
