@@ -1,4 +1,4 @@
-* access: clock to data of reads that turn DOUT over, both directions
+* access: clock to data of reads that turn DOUT over, in both mats and both data
 .include ../top/sequencer_cosim.spice
 .include ../top/core.spice
 .include stim/access.inc
@@ -39,10 +39,19 @@ cdout0 dout0 0 10f
 .control
 set num_threads=1
 set xtrtol=7
+* read path nodes
+* the extracted mat has no resistance, so each word line is one node, saved at the mat's port; an RC
+* extraction of the drawn line (layout/wordline_delay.py) puts column 15 0.3 ps behind column 0
 save v(clk) v(vdd) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(go) v(xcore.xrails.saep_n) v(xcore.xrails.saen) v(xcore.xrails.sar_n) v(xcore.xrails.dlat)
++ v(xcore.xrails.wlt0) v(xcore.xrails.wlt1) v(xcore.xrails.wlt2) v(xcore.xrails.wlt3) v(xcore.xrails.wlt4) v(xcore.xrails.wlt5) v(xcore.xrails.wlt6) v(xcore.xrails.wlt7)
++ v(xcore.xrails.wlb0) v(xcore.xrails.wlb1) v(xcore.xrails.wlb2) v(xcore.xrails.wlb3) v(xcore.xrails.wlb4) v(xcore.xrails.wlb5) v(xcore.xrails.wlb6) v(xcore.xrails.wlb7)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(vdd) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(go) v(xcore.xrails.saep_n) v(xcore.xrails.saen) v(xcore.xrails.sar_n) v(xcore.xrails.dlat)
++ v(xcore.xrails.wlt0) v(xcore.xrails.wlt1) v(xcore.xrails.wlt2) v(xcore.xrails.wlt3) v(xcore.xrails.wlt4) v(xcore.xrails.wlt5) v(xcore.xrails.wlt6) v(xcore.xrails.wlt7)
++ v(xcore.xrails.wlb0) v(xcore.xrails.wlb1) v(xcore.xrails.wlb2) v(xcore.xrails.wlb3) v(xcore.xrails.wlb4) v(xcore.xrails.wlb5) v(xcore.xrails.wlb6) v(xcore.xrails.wlb7)
 .endc
 .end
