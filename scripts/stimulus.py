@@ -82,8 +82,16 @@ def function_sequence():
 
 
 def access_sequence():
-    return [write(3, 0xFFFF), write(4, 0x0000), write(12, 0x0000), write(11, 0xFFFF),
-            read(12), read(3), read(11), read(4)]
+    """Every mat-and-data case turning all of DOUT over after a read of the other mat, once on each edge of GO.
+
+    GO toggles once an operation, and its two edges take different paths through the timer. The first read only
+    sets DOUT, the 4th and 10th leave it as it is and the 7th follows a read of its own mat; each of the other
+    eight follows the other mat and times one case on one edge.
+    """
+    top1, bottom1, top0, bottom0 = 3, 12, 4, 11
+    writes = [write(top1, 0xFFFF), write(bottom1, 0x0000), write(bottom0, 0xFFFF), write(top0, 0x0000)]
+    reads = [bottom1, top1, bottom1, top0, bottom0, top0, top1, bottom1, top1, bottom0, top0, bottom0]
+    return writes + [read(row) for row in reads]
 
 
 def energy_sequence():
