@@ -1,4 +1,4 @@
-* energy: supply energy of a refresh cycle and of a read cycle of one row, by block, and the idle current
+* energy: supply energy of each refresh step, of a read cycle with and without the DOUT loads, by block, and the idle current
 .include ../top/sequencer_cosim.spice
 .include ../top/core.spice
 .include stim/energy.inc
@@ -24,23 +24,40 @@ xcore go rd wr ra3 ra2 ra1 ra0 wm1 wm0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4
 + vblp vdd_buffer vdd_timer vdd_decoder vdd_mat vdd_sense vdd_io 0 dram_core_rails
 
 * output pin loads
-* they switch in read cycles only, so DOUT's external load is in e_read_pj and not in e_cycle_pj
-cdout15 dout15 0 10f
-cdout14 dout14 0 10f
-cdout13 dout13 0 10f
-cdout12 dout12 0 10f
-cdout11 dout11 0 10f
-cdout10 dout10 0 10f
-cdout9 dout9 0 10f
-cdout8 dout8 0 10f
-cdout7 dout7 0 10f
-cdout6 dout6 0 10f
-cdout5 dout5 0 10f
-cdout4 dout4 0 10f
-cdout3 dout3 0 10f
-cdout2 dout2 0 10f
-cdout1 dout1 0 10f
-cdout0 dout0 0 10f
+* they switch in read cycles only, so DOUT's external load is in e_read_pj and not in e_cycle_pj; each has its
+* own zero-volt source, because a falling pin's current would cancel a rising one's in a shared source
+cdout15 dout15 dout_load15 10f
+vdout_load15 dout_load15 0 0
+cdout14 dout14 dout_load14 10f
+vdout_load14 dout_load14 0 0
+cdout13 dout13 dout_load13 10f
+vdout_load13 dout_load13 0 0
+cdout12 dout12 dout_load12 10f
+vdout_load12 dout_load12 0 0
+cdout11 dout11 dout_load11 10f
+vdout_load11 dout_load11 0 0
+cdout10 dout10 dout_load10 10f
+vdout_load10 dout_load10 0 0
+cdout9 dout9 dout_load9 10f
+vdout_load9 dout_load9 0 0
+cdout8 dout8 dout_load8 10f
+vdout_load8 dout_load8 0 0
+cdout7 dout7 dout_load7 10f
+vdout_load7 dout_load7 0 0
+cdout6 dout6 dout_load6 10f
+vdout_load6 dout_load6 0 0
+cdout5 dout5 dout_load5 10f
+vdout_load5 dout_load5 0 0
+cdout4 dout4 dout_load4 10f
+vdout_load4 dout_load4 0 0
+cdout3 dout3 dout_load3 10f
+vdout_load3 dout_load3 0 0
+cdout2 dout2 dout_load2 10f
+vdout_load2 dout_load2 0 0
+cdout1 dout1 dout_load1 10f
+vdout_load1 dout_load1 0 0
+cdout0 dout0 dout_load0 10f
+vdout_load0 dout_load0 0 0
 
 * gear: the trapezoidal rule rings on the supplies' currents, and that ringing would read as charge sourced
 * by vblp, which counts at max(i, 0)
@@ -54,9 +71,13 @@ cdout0 dout0 0 10f
 set num_threads=1
 set xtrtol=7
 save v(clk) v(vdd) i(vbuffer) i(vtimer) i(vdecoder) i(vmat) i(vsense) i(vio) i(vblp)
+save i(vdout_load15) i(vdout_load14) i(vdout_load13) i(vdout_load12) i(vdout_load11) i(vdout_load10) i(vdout_load9) i(vdout_load8)
++ i(vdout_load7) i(vdout_load6) i(vdout_load5) i(vdout_load4) i(vdout_load3) i(vdout_load2) i(vdout_load1) i(vdout_load0)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata energy.txt v(clk) v(vdd) i(vbuffer) i(vtimer) i(vdecoder) i(vmat) i(vsense) i(vio) i(vblp)
++ i(vdout_load15) i(vdout_load14) i(vdout_load13) i(vdout_load12) i(vdout_load11) i(vdout_load10) i(vdout_load9) i(vdout_load8)
++ i(vdout_load7) i(vdout_load6) i(vdout_load5) i(vdout_load4) i(vdout_load3) i(vdout_load2) i(vdout_load1) i(vdout_load0)
 .endc
 .end

@@ -13,19 +13,20 @@ vintop pt blp dc 0
 vinbot blp pb dc 0
 
 * enables
-* the timer's own drivers, fed with the timer's edges at ss, 1.62 V after go (pre falls at 0.65 ns, the pmos
-* pulse runs from 1.62 ns for 0.65 ns at -40 C and 0.53 ns at 85 C, taken here as 0.59 ns, saen rises at
-* 2.03 ns, sar_n falls at 2.41 ns, dlat rises at 2.49 ns); the timer itself would double this bench's cost,
-* and in a column testbench the offset's sigma moved by 0.2 mV between pulses of 0.65 and 0.9 ns
+* the timer's own drivers, fed with the timer's edges at ss, 1.62 V after go (pre falls at 0.62 to 0.67 ns, the
+* pmos pulse starts 0.72 ns after the word line and runs 0.56 to 0.65 ns at -40 C and 0.57 to 0.65 ns at 85 C
+* for the two edges of go, taken here as 0.61 ns; saen rises 0.05 ns before the pulse ends, sar_n falls 0.15 ns
+* and dlat rises 0.27 ns after it); the timer itself would double this bench's cost, and in a column testbench
+* the offset's sigma moved by 0.2 mV between pulses of 0.65 and 0.9 ns
 vpre_in pre_in 0 pwl(0 0 1.60n 0 1.65n {vdd})
 xdpre pre_in pre vdd vss tm_drive
-vsp_in sp_in 0 pwl(0 0 2.57n 0 2.62n {vdd} 3.16n {vdd} 3.21n 0)
+vsp_in sp_in 0 pwl(0 0 2.57n 0 2.62n {vdd} 3.18n {vdd} 3.23n 0)
 xdsp sp_in saep_n vdd vss tm_drive
-vsn_in sn_in 0 pwl(0 {vdd} 2.98n {vdd} 3.03n 0)
+vsn_in sn_in 0 pwl(0 {vdd} 3.13n {vdd} 3.18n 0)
 xdsn sn_in saen vdd vss tm_drive
-vsr_in sr_in 0 pwl(0 0 3.36n 0 3.41n {vdd})
+vsr_in sr_in 0 pwl(0 0 3.33n 0 3.38n {vdd})
 xdsr sr_in sar_n vdd vss tm_buf
-vdl_in dl_in 0 pwl(0 {vdd} 3.44n {vdd} 3.49n 0)
+vdl_in dl_in 0 pwl(0 {vdd} 3.45n {vdd} 3.50n 0)
 xddl dl_in dlat vdd vss tm_drive
 
 * input switches

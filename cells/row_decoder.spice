@@ -29,12 +29,34 @@ xpi6 p6n p6 vdd vss rd_inv
 xpn7 a2p a1p a0p p7n vdd vss rd_nand3
 xpi7 p7n p7 vdd vss rd_inv
 
+* predecode wiring
+* the predecoder sits beside the sense row, 12.5 um from each mat; each line runs metal 2 at 0.1 fF/um to its row's
+* driver in both mats (rows 7.1 to 25.2 um into the mat), the address lines 15 um along the predecoder
+cp0 p0 vss 3.92f
+cp1 p1 vss 4.08f
+cp2 p2 vss 5.07f
+cp3 p3 vss 5.23f
+cp4 p4 vss 6.22f
+cp5 p5 vss 6.38f
+cp6 p6 vss 7.38f
+cp7 p7 vss 7.53f
+ca0n a0n vss 1.5f
+ca0p a0p vss 1.5f
+ca1n a1n vss 1.5f
+ca1p a1p vss 1.5f
+ca2n a2n vss 1.5f
+ca2p a2p vss 1.5f
+ca3n a3n vss 0.5f
+ca3p a3p vss 0.5f
+cmt mt vss 3.8f
+cmb mb vss 3.8f
+
 * mat select gated by wlen
 * a3 low picks the top mat
 xmtn a3n wlen mtn vdd vss rd_nand2
-xmti mtn mt vdd vss rd_inv
+xmti mtn mt vdd vss rd_select
 xmbn a3p wlen mbn vdd vss rd_nand2
-xmbi mbn mb vdd vss rd_inv
+xmbi mbn mb vdd vss rd_select
 
 * word-line drivers
 xtn7 p7 mt wtn7 vdd vss rd_nand2
@@ -92,12 +114,20 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps
 .ends
 
 .subckt rd_nand3 a b c y vdd vss
-xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 pd=3.1 as=0.18 ps=0.71
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.18 ps=0.71
-xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.37 ps=3.1
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+* drives one inverter: its inputs are most of the address lines' load, so the stack is 0.64 um and the pull-ups
+* minimum, which cut the decoder's energy on a refresh that flips every address bit by a quarter
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 pd=1.86 as=0.10 ps=0.3
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.10 pd=0.3 as=0.10 ps=0.3
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.10 pd=0.3 as=0.19 ps=1.86
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+.ends
+
+.subckt rd_select a y vdd vss
+* mat select: nine nand inputs and 3.8 fF of wire; twice an inverter, because it sits on the word line's path
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 pd=3.98 as=0.48 ps=3.98
 .ends
 
 .subckt rd_driver a y vdd vss

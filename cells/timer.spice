@@ -1,97 +1,140 @@
 * timer
 .subckt timer go rd wr wm1 wm0 pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat vdd vss
 
-* active window
-* act is high for the length of the go delay line after every edge of go
-xgi go gon vdd vss tm_inv
-xgd1 go gd1 vdd vss tm_long
-xgd2 gd1 gd2 vdd vss tm_long
-xgd3 gd2 gd3 vdd vss tm_long
-xgd4 gd3 gd4 vdd vss tm_long
-xgd5 gd4 gd5 vdd vss tm_long
-xgd6 gd5 gd6 vdd vss tm_long
-xgd7 gd6 gd7 vdd vss tm_long
-xgd8 gd7 gd8 vdd vss tm_long
-xgdi gd8 gdn vdd vss tm_inv
-xx1 go gdn x1 vdd vss tm_nand2
-xx2 gon gd8 x2 vdd vss tm_nand2
-xx3 x1 x2 act vdd vss tm_nand2
+* one edge of go runs down a single chain of stages each cycle, and every enable is the window between two
+* taps of it, so each stage switches once a cycle, the word line closes a fixed number of stages after the
+* restore latch fires, and a longer sharing window moves every later edge with it. At rest every tap equals go
+* or its complement, so every window is closed at the operating point.
 
 * decode replica
-* the predecoder's nand3 and inverter, so wlen never leads the row address: from the pin buffers the address
-* reaches the word-line nand through four gates, the mat select through eight
-xrn act vdd vdd rpn vdd vss tm_nand3
-xri rpn dwl vdd vss tm_inv
-xwn act dwl wln vdd vss tm_nand2
-xwi wln wli vdd vss tm_inv
-xwd wln wlen vdd vss tm_buf
+* the predecoder's nand3 and inverter; the decoder's own select gates then keep the word line three gates
+* behind the row address
+xrn go vdd vdd rn vdd vss tm_nand3
+xra rn ra vdd vss tm_inv
 
 * charge sharing
-* four long stages track the access device over corners
-xs1 dwl s1 vdd vss tm_slow
-xs2 s1 s2 vdd vss tm_slow
-xs3 s2 s3 vdd vss tm_slow
-xs4 s3 dsp vdd vss tm_slow
+* 0.78 ns from the word line's 50 % point to saep_n at ss, -40 C, 0.33 ns at ff, 85 C, for either edge of go:
+* each kind of stage comes in an even number, so a rise that is slower than the fall cancels
+xs1 ra s1 vdd vss tm_delay
+xs2 s1 s2 vdd vss tm_delay
+xs3 s2 s3 vdd vss tm_delay_short
+xs4 s3 s4 vdd vss tm_delay_short
+xs5 s4 s5 vdd vss tm_inv
+xs6 s5 sp vdd vss tm_inv
 
 * pmos phase
-* saep_n is a pulse that ends on the rise of a pmos-limited stage, 0.35 ns at tt and 0.63 ns at ss and -40 C,
-* as slow as the lvt pair's regeneration; it isolates the pair and feeds its common source, and a longer pulse
-* only lifts both of the pair's nodes
-xh1 dsp h1 vdd vss tm_inv
-xh2 h1 dh vdd vss tm_rise
-xhi dh dhn vdd vss tm_inv
-xspn dsp dhn spn vdd vss tm_nand2
-xspi spn sp vdd vss tm_inv
-xspd sp saep_n vdd vss tm_drive
+* about 0.6 ns at ss, -40 C and 0.35 ns at tt, as slow as the lvt pair's regeneration
+xm1 sp m1 vdd vss tm_delay
+xm2 m1 m2 vdd vss tm_delay
+xm3 m2 ph vdd vss tm_inv
 
 * transfer
-* the pair's nodes share onto the lines and the nmos latch fires; the restore latch waits for the rise of one
-* long stage, which keeps sar_n about 0.1 ns behind saep_n's slower edge
-xsnn dh actd snn vdd vss tm_nand2
-xsnd snn saen vdd vss tm_drive
-xc1 dh c1 vdd vss tm_inv
-xc2 c1 dc vdd vss tm_slow
-xsrn dc actd srn vdd vss tm_nand2
-xsri srn sr vdd vss tm_inv
-xsrd sr sar_n vdd vss tm_buf
+* the restore latch fires two gates after saen, once the pair's nodes have shared onto the lines
+xt1 ph t1 vdd vss tm_inv
+xt2 t1 t2 vdd vss tm_inv
+
+* restore
+* ten stages from the restore latch to the word line's fall, 3.1 ns at ss, -40 C and 1.8 ns at tt
+xh1 t2 h1 vdd vss tm_delay
+xh2 h1 h2 vdd vss tm_delay
+xh3 h2 h3 vdd vss tm_delay
+xh4 h3 h4 vdd vss tm_delay
+xh5 h4 h5 vdd vss tm_delay
+xh6 h5 h6 vdd vss tm_delay
+xh7 h6 h7 vdd vss tm_delay
+xh8 h7 h8 vdd vss tm_delay
+xh9 h8 h9 vdd vss tm_delay
+xh10 h9 h10 vdd vss tm_delay
+xh11 h10 he vdd vss tm_inv
+
+* release
+* the latches let go once the word line is down, 0.4 to 0.7 ns after the end tap
+xl1 he l1 vdd vss tm_delay
+xl2 l1 l2 vdd vss tm_delay
+xl3 l2 l3 vdd vss tm_delay
+xl4 l3 l4 vdd vss tm_delay
+xl5 l4 lr vdd vss tm_inv
+
+* precharge return
+xq1 lr q1 vdd vss tm_inv
+xq2 q1 q2 vdd vss tm_inv
+
+* windows
+* taps an even number of stages apart are equal at rest and differ inside the window, so those take an xor;
+* taps an odd number apart take an xnor
+xwpre go q2 wpre vdd vss tm_xnor
+xwwl ra he wwln vdd vss tm_xnor
+xwsp sp ph wsaep vdd vss tm_xnor
+xwsn ph lr wsaenn vdd vss tm_xnor
+xwsr t2 lr wsar vdd vss tm_xor
+xwdl ph he wdlat vdd vss tm_xnor
+
+* line drivers
+xdpre wpre pre vdd vss tm_drive
+xdwl wwln wlen vdd vss tm_buf
+xdsaep wsaep saep_n vdd vss tm_drive
+xdsaen wsaenn saen vdd vss tm_drive
+xdsar wsar sar_n vdd vss tm_buf
 
 * dummy word line
-* off once the pair has decided, while the reference line still sits near vblp: the dummy then needs no
-* charge from vblp at its reset, and the transfer no longer sees it
-xdwd dh dwlen vdd vss tm_buf
+* off with saen, once the pair has decided, while the reference line still sits near vblp
+xddwl saen dwlen vdd vss tm_buf
 
 * output latch strobe, reads only
-* with the restore latch, so the read gate trips while a 1 is still rising to vdd - vt
-xln rd dc act dln vdd vss tm_nand3
+* from the end of the pmos phase: the read gate trips as the winning line leaves vblp, and the losing line
+* falls with saen
+xln rd wdlat dln vdd vss tm_nand2
 xld dln dlat vdd vss tm_drive
 
 * write enables, writes with their byte mask only
-xe1n wr wm1 wli e1n vdd vss tm_nand3
+xe1n wr wm1 wlen e1n vdd vss tm_nand3
 xe1d e1n wen1 vdd vss tm_drive
-xe0n wr wm0 wli e0n vdd vss tm_nand3
+xe0n wr wm0 wlen e0n vdd vss tm_nand3
 xe0d e0n wen0 vdd vss tm_drive
+.ends
 
-* latch release
-* the latch lets go about 0.5 ns after the window closes, once the word line is down
-xa1 act a1 vdd vss tm_slow
-xa2 a1 a2 vdd vss tm_slow
-xa3 a2 a3 vdd vss tm_inv
-xa4 a3 actd vdd vss tm_inv
+.subckt tm_delay a y vdd vss
+* minimum input pair, each side starved by two l=1 devices whose gates never move: 0.13 ns at tt and 0.23 ns
+* at ss, -40 C into the next stage, with rise and fall equal so a tap's delay is the same for either edge of go.
+* A single long starver stores enough channel charge to speed the edge up again.
+xn y a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.06 ps=0.71
+xn1 n1 vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.06 pd=0.71 as=0.06 ps=0.71
+xn2 n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.06 pd=0.71 as=0.12 ps=1.42
+xp y a p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xp1 p1 vss p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 pd=0.71 as=0.12 ps=0.71
+xp2 p2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 pd=0.71 as=0.24 ps=2.26
+.ends
 
-* precharge
-* returns four stages after the latch lets go, so the latch is off before the bit lines equalize
-xp1 actd p1 vdd vss tm_inv
-xp2 p1 p2 vdd vss tm_inv
-xp3 p2 p3 vdd vss tm_inv
-xp4 p3 dlast vdd vss tm_inv
-xpn act dlast pren vdd vss tm_nor2
-xpi pren pri vdd vss tm_inv
-xpd pri pre vdd vss tm_drive
+.subckt tm_delay_short a y vdd vss
+* one l=1 starver a side: 0.10 ns at tt and 0.17 ns at ss, -40 C
+xn y a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.06 ps=0.71
+xn1 n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.06 pd=0.71 as=0.12 ps=1.42
+xp y a p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xp1 p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 pd=0.71 as=0.24 ps=2.26
 .ends
 
 .subckt tm_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
+.ends
+
+.subckt tm_xor a b y vdd vss
+* and-or-invert on both polarities of both taps
+xia a an vdd vss tm_inv
+xib b bn vdd vss tm_inv
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+xn3 y an m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xn4 m2 bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+xp1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xp2 p b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.12 ps=0.71
+xp3 y an p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+xp4 y bn p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 pd=0.71 as=0.24 ps=2.26
+.ends
+
+.subckt tm_xnor a b y vdd vss
+xib b bn vdd vss tm_inv
+xx a bn y vdd vss tm_xor
 .ends
 
 .subckt tm_buf a y vdd vss
@@ -102,27 +145,8 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 pd=3.98 as=0.48 ps=
 
 .subckt tm_drive a y vdd vss
 * a line across 16 columns: 30 to 100 fF of gates and wire, edges near 0.15 ns at tt
-* its own junctions and gates cost about 25 fJ a pulse, a third of the size before the latch was redesigned
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 pd=2.98 as=0.35 ps=2.98
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 pd=5.38 as=0.70 ps=5.38
-.ends
-
-.subckt tm_slow a y vdd vss
-* l=0.5 like the access device, about 0.2 ns a stage at tt
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 pd=1.42 as=0.12 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 pd=2.26 as=0.24 ps=2.26
-.ends
-
-.subckt tm_rise a y vdd vss
-* l=0.5 like tm_slow, with a wider pfet: its rise times the pmos phase
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 pd=1.42 as=0.12 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.48 pd=3.98 as=0.48 ps=3.98
-.ends
-
-.subckt tm_long a y vdd vss
-* l=1 sets the restore window, about 0.47 ns a stage at tt and 0.64 ns at ss, -40 C
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 pd=1.42 as=0.12 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 pd=2.26 as=0.24 ps=2.26
 .ends
 
 .subckt tm_nand2 a b y vdd vss
@@ -133,17 +157,11 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps
 .ends
 
 .subckt tm_nand3 a b c y vdd vss
-xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 pd=3.1 as=0.18 ps=0.71
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.18 ps=0.71
-xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 pd=0.71 as=0.37 ps=3.1
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 pd=2.26 as=0.24 ps=2.26
-.ends
-
-.subckt tm_nor2 a b y vdd vss
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
-xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
-xp1 y a m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 pd=3.98 as=0.24 ps=0.71
-xp2 m b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 pd=0.71 as=0.48 ps=3.98
+* the predecoder's gate, so the replica tracks it
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 pd=1.86 as=0.10 ps=0.3
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.10 pd=0.3 as=0.10 ps=0.3
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.10 pd=0.3 as=0.19 ps=1.86
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.42 as=0.12 ps=1.42
 .ends

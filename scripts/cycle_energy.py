@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Supply energy of an energy bench's last refresh cycle and last read cycle, from CLK rise to CLK rise."""
+"""Supply energy of an energy bench's refresh steps and of a read cycle, from CLK rise to CLK rise."""
 
 import argparse
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from function_check import CheckError, read_expect, read_record, rising_edges
@@ -10,6 +12,9 @@ from function_check import CheckError, read_expect, read_record, rising_edges
 # ngspice gives a source's current positive into its + terminal, so a supply that delivers reads negative
 IDLE_AFTER = 1e-6
 IDLE_SPAN = 100e-9
+ROWS = 16
+BITS = 16
+LOAD_SOURCE = re.compile(r"vdout_load(\d+)")
 
 
 def source_name(column):
@@ -87,8 +92,70 @@ def idle_current(record, sources, start):
     return total / IDLE_SPAN
 
 
+@dataclass
+class Measured:
+    cycle: int
+    row: int
+    previous: int
+    parts: dict
+    sourced: float
+    sunk: float
+    load: float = 0.0
+
+    @property
+    def total(self):
+        return sum(self.parts.values()) + self.sourced
+
+    @property
+    def flips(self):
+        return bin(self.row ^ self.previous).count("1")
+
+
+def load_columns(record):
+    """{bit: current column} of the sources in series with the DOUT pin loads, vdout_load0 to vdout_load15."""
+    found = {}
+    for name in record:
+        match = LOAD_SOURCE.fullmatch(source_name(name) or "")
+        if match and int(match.group(1)) < BITS:
+            found[int(match.group(1))] = name
+    if missing := [bit for bit in range(BITS) if bit not in found]:
+        raise CheckError(f"the record has no DOUT load current i(vdout_loadN) for bit {', '.join(map(str, missing))}")
+    return found
+
+
+def refresh_row(row, cycle):
+    if not row.isdigit() or int(row) >= ROWS:
+        raise CheckError(f"cycle {cycle}: refresh row '{row}' is not a row of 0 to {ROWS - 1}")
+    return int(row)
+
+
+def refresh_steps(cycles):
+    """[(cycle, row, previous row)] of the refresh counter's 16 steps, each a refresh right after a refresh."""
+    steps = {}
+    for (_, earlier, previous, _), (cycle, operation, row, _) in zip(cycles, cycles[1:]):
+        if earlier == operation == "refresh":
+            previous, row = refresh_row(previous, cycle - 1), refresh_row(row, cycle)
+            if row != (previous + 1) % ROWS:
+                raise CheckError(f"cycle {cycle}: a refresh of row {row} follows row {previous}, not a counter step")
+            steps[row] = (cycle, row, previous)
+    if missing := [row for row in range(ROWS) if row not in steps]:
+        raise CheckError(f"the expect file has {len(steps)} of the refresh counter's {ROWS} steps, none into row "
+                         f"{', '.join(map(str, missing))}")
+    return sorted(steps.values())
+
+
+def turning_read(cycles):
+    """(cycle, row, previous row) of the last read whose word is the complement of the read before it."""
+    reads = [(cycle, row, word) for cycle, operation, row, word in cycles if operation == "read"]
+    turning = [(cycle, row, previous) for (_, previous, before), (cycle, row, word) in zip(reads, reads[1:])
+               if before ^ word == 0xFFFF]
+    if not turning:
+        raise CheckError("the expect file has no read that turns DOUT over on all 16 bits")
+    return turning[-1]
+
+
 def energies(record, period, cycles, idle=False):
-    """{'refresh' or 'read': (cycle, row, vdd, vblp sourced, vblp sunk)} of the last cycle of each kind."""
+    """{'steps': [Measured], 'costliest': Measured, 'read': Measured, 'idle': amperes with idle}."""
     if missing := [name for name in ("time", "clk", "vdd") if name not in record]:
         raise CheckError(f"the record has no column {', '.join(missing)}")
     levels = record["vdd"]
@@ -101,19 +168,34 @@ def energies(record, period, cycles, idle=False):
         if abs(spacing - period) > 0.01 * period:
             raise CheckError(f"CLK period {spacing * 1e9:.3f} ns in the record, {period * 1e9:g} ns in the expect file")
 
-    sources = supplies(record)
-    found = {}
-    for kind in ("refresh", "read"):
-        chosen = [(cycle, row) for cycle, operation, row, word in cycles if operation == kind]
-        if not chosen:
-            raise CheckError(f"the expect file has no {kind} cycle")
-        cycle, row = chosen[-1]
+    loads = load_columns(record)
+    sources = supplies({name: column for name, column in record.items() if name not in loads.values()})
+    steps = refresh_steps(cycles)
+    read = turning_read(cycles)
+
+    def measure(cycle, row, previous):
         if cycle + 1 >= len(edges):
             raise CheckError(f"the record ends before the end of cycle {cycle} ({len(edges)} CLK edges)")
-        parts = cycle_energy(record, sources, edges[cycle], edges[cycle + 1])
-        if sum(parts[0].values()) <= 0:
-            raise CheckError(f"VDD takes back {-sum(parts[0].values()) * 1e12:.3f} pJ in cycle {cycle}: check the sign of i(vdd)")
-        found[kind] = (cycle, row, *parts)
+        parts, sourced, sunk = cycle_energy(record, sources, edges[cycle], edges[cycle + 1])
+        if sum(parts.values()) <= 0:
+            raise CheckError(f"VDD takes back {-sum(parts.values()) * 1e12:.3f} pJ in cycle {cycle}: check the sign of i(vdd)")
+        return Measured(cycle, row, previous, parts, sourced, sunk)
+
+    found = {"steps": [measure(*step) for step in steps]}
+
+    # rows 7 to 8 and 15 to 0 both flip every address bit, so the dearer of the steps with the most flips is taken
+    most = max(step.flips for step in found["steps"])
+    found["costliest"] = max((step for step in found["steps"] if step.flips == most), key=lambda step: step.total)
+
+    # e_read_noload_pj is e_read_pj less VDD times the charge delivered into the DOUT pin loads in the cycle. A
+    # falling pin gives its charge to ground, not back to VDD, so each pin's current counts only where positive.
+    cycle, row, previous = read
+    found["read"] = measure(cycle, int(row), int(previous))
+    start, stop = edges[cycle], edges[cycle + 1]
+    for name in loads.values():
+        delivered = [volts * amps for volts, amps in zip(record["vdd"], record[name])]
+        found["read"].load += integral(window(record["time"], delivered, start, stop), positive_only=True)
+
     last = max(cycle for cycle, operation, row, word in cycles if operation in ("read", "write", "refresh"))
     if last + 1 >= len(edges):
         raise CheckError(f"the record ends before the end of cycle {last}")
@@ -122,9 +204,15 @@ def energies(record, period, cycles, idle=False):
     return found
 
 
+def split_text(measured):
+    parts = ", ".join(f"{source} {energy * 1e12:.4f} pJ" for source, energy in measured.parts.items())
+    return f"{parts}, VBLP sourced {measured.sourced * 1e12:.4f} pJ, sunk {measured.sunk * 1e12:.4f} pJ (not credited)"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", type=Path, help="wrdata file with time, v(clk), v(vdd) and the supplies' currents")
+    parser.add_argument("record", type=Path, help="wrdata file with time, v(clk), v(vdd), the supplies' currents and "
+                                                  "the DOUT loads' currents i(vdout_load0) to i(vdout_load15)")
     parser.add_argument("expect", type=Path, help="expect file from scripts/stimulus.py")
     parser.add_argument("--idle", action="store_true", help=f"also the idle current, {IDLE_AFTER * 1e6:g} us after the last operation")
     options = parser.parse_args(argv)
@@ -134,19 +222,25 @@ def main(argv=None):
     except CheckError as error:
         print(f"cycle_energy: {error}", file=sys.stderr)
         return 1
-    for kind in ("refresh", "read"):
-        cycle, row, parts, sourced, sunk = found[kind]
-        split = ", ".join(f"{source} {energy * 1e12:.4f} pJ" for source, energy in parts.items())
-        print(f"{kind} of row {row}, cycle {cycle}: {split}, VBLP sourced {sourced * 1e12:.4f} pJ,"
-              f" sunk {sunk * 1e12:.4f} pJ (not credited)")
-    cycle, row, parts, sourced, sunk = found["refresh"]
-    if len(parts) > 1:
-        for source, energy in parts.items():
+
+    for step in found["steps"]:
+        flips = "1 address bit flips" if step.flips == 1 else f"{step.flips} address bits flip"
+        print(f"refresh of row {step.row} after row {step.previous}, cycle {step.cycle}, {flips}: {step.total * 1e12:.4f} pJ")
+    costliest, read = found["costliest"], found["read"]
+    print(f"costliest refresh: row {costliest.row} after row {costliest.previous}, cycle {costliest.cycle}:"
+          f" {split_text(costliest)}")
+    print(f"read of row {read.row} after row {read.previous}, cycle {read.cycle}: {split_text(read)},"
+          f" DOUT pin loads {read.load * 1e12:.4f} pJ")
+
+    if len(costliest.parts) > 1:
+        for source, energy in costliest.parts.items():
             print(f"e_{source.removeprefix('v')}_pj = {energy * 1e12:.4f}")
-        print(f"e_vblp_pj = {sourced * 1e12:.4f}")
-    print(f"e_cycle_pj = {(sum(parts.values()) + sourced) * 1e12:.4f}")
-    cycle, row, parts, sourced, sunk = found["read"]
-    print(f"e_read_pj = {(sum(parts.values()) + sourced) * 1e12:.4f}")
+        print(f"e_vblp_pj = {costliest.sourced * 1e12:.4f}")
+    print(f"e_cycle_pj = {costliest.total * 1e12:.4f}")
+    mean = sum(step.total for step in found["steps"]) / len(found["steps"])
+    print(f"e_refresh_mean_pj = {mean * 1e12:.4f}")
+    print(f"e_read_pj = {read.total * 1e12:.4f}")
+    print(f"e_read_noload_pj = {(read.total - read.load) * 1e12:.4f}")
     if options.idle:
         print(f"idle_ua = {found['idle'] * 1e6:.4f}")
     return 0

@@ -95,10 +95,15 @@ def access_sequence():
 
 
 def energy_sequence():
-    """Refresh serves rows 0 and 1 after reset, so the inverse goes to row 0 and the checkerboard to row 1."""
-    pattern = checkerboard(1)
-    inverse = pattern ^ 0xFFFF
-    return [write(1, pattern), write(0, inverse), read(0), idle(ref=True), idle(ref=True), read(1)]
+    # write every row first, because a refresh restores only what its cells hold, and an unwritten cell
+    # starts at its operating-point level, which can sit near the precharge and sense slowly
+    operations = [write(row, checkerboard(row)) for row in range(ROWS)]
+
+    # the counter starts at row 0, so 17 refreshes give all 16 steps, each after its predecessor
+    operations += [idle(ref=True)] * (ROWS + 1)
+
+    # rows 0 and 1 hold complementary words, so DOUT turns over on every bit in the second read
+    return operations + [read(0), read(1)]
 
 
 def short_sequence():

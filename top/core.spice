@@ -38,6 +38,45 @@ xbd0 d0 db0 vdd_buffer vss input_buffer
 
 xtim gob rdb wrb wm1b wm0b pre wlen dwlen saep_n saen sar_n wen1 wen0 dlat vdd_timer vss timer
 xdec ra3b ra2b ra1b ra0b wlen dwlen wlt7 wlt6 wlt5 wlt4 wlt3 wlt2 wlt1 wlt0 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0 dwlt dwlb vdd_decoder vss row_decoder
+
+* control wiring
+* the pin buffers, the timer and the predecoder sit beside the sense row, so each of these lines runs about
+* 10 um of metal 2 at 0.1 fF/um to its block or to the first column; the data lines run on along the sense
+* row to their column, 20 um on average
+cgob gob vss 1f
+crdb rdb vss 1f
+cwrb wrb vss 1f
+cwm1b wm1b vss 1f
+cwm0b wm0b vss 1f
+cra3b ra3b vss 1f
+cra2b ra2b vss 1f
+cra1b ra1b vss 1f
+cra0b ra0b vss 1f
+cpre pre vss 1f
+cwlen wlen vss 1f
+cdwlen dwlen vss 1f
+csaep saep_n vss 1f
+csaen saen vss 1f
+csar sar_n vss 1f
+cwen1 wen1 vss 1f
+cwen0 wen0 vss 1f
+cdlat dlat vss 1f
+cdb15 db15 vss 2f
+cdb14 db14 vss 2f
+cdb13 db13 vss 2f
+cdb12 db12 vss 2f
+cdb11 db11 vss 2f
+cdb10 db10 vss 2f
+cdb9 db9 vss 2f
+cdb8 db8 vss 2f
+cdb7 db7 vss 2f
+cdb6 db6 vss 2f
+cdb5 db5 vss 2f
+cdb4 db4 vss 2f
+cdb3 db3 vss 2f
+cdb2 db2 vss 2f
+cdb1 db1 vss 2f
+cdb0 db0 vss 2f
 .ends
 
 * array: two mats on either side of 16 column slices
