@@ -42,9 +42,9 @@ Block diagram
            VDD  VSS  VBLP (fixed supply, 0.45 V, does not track VDD)
 
 The sequencer registers each command on the rising edge of CLK and toggles ``go`` once for
-every operation. The timer is started by each edge of ``go`` and runs the precharge release,
-the word line, the sense phases, the output strobe or the write enables, and the precharge
-again, each step timed by a replica of the path it waits for.
+every operation. Each edge of ``go`` runs once down the timer's chain of delay stages, and
+every enable (the precharge release, the word line, the sense phases, the output strobe or the
+write enables) is the window between two taps of that chain.
 
 Pins
 ----
@@ -144,14 +144,14 @@ Timing
      - 10 ns minimum
      - the timer's cycle; every bench runs at 10 ns
    * - t_access, CLK to DOUT
-     - 4.78 ns at most
-     - ss, 1.62 V, -40 C, the limit 5 ns; extracted mat with the sequencer co-simulated and
-       launched as routed (``access`` row, the CI run of commit 1ad2b0d on 2026-12-21). The model bench's table read gives
-       3.12 ns at tt and 2.62 ns at ff, 85 C.
+     - 4.70 ns at most
+     - ss, 1.62 V, -40 C, the limit 5 ns; the slowest of the four mat-and-data cases, each
+       after both edges of ``go`` (a stored 1 in the top mat after a falling edge of ``go``, 4.696 ns; a 1 in the bottom mat 4.614 ns, a 0 in the bottom mat 4.525 ns, a 0 in the top mat 4.433 ns); extracted mat with the sequencer co-simulated and
+       launched as routed (``access`` row, the CI run of commit a32da3a on 2026-12-21)
    * - inputs valid
      - from 5 ns after a rising CLK edge to 0.25 ns after the next
      - the sequencer flow's input constraints at ss_n40C_1v60 and ff_n40C_1v95, met with
-       0.049 ns of setup and 0.263 ns of hold slack at the worst corner (the CI run of commit 1ad2b0d on 2026-12-21)
+       0.049 ns of setup and 0.263 ns of hold slack at the worst corner (the CI run of commit a32da3a on 2026-12-21)
    * - CLK pin to the core
      - 0.951 ns at most
      - CLK pin to any output of the sequencer at ss_n40C_1v60 with the 5 % derate (wm[1],
@@ -162,20 +162,272 @@ Timing
      - DOUT is latched in the column I/O and does not change on writes, refreshes or idle
        cycles
 
+Read path
+~~~~~~~~~
+
+The read that sets t_access, taken apart at ss, 1.62 V, -40 C (``access`` bench, the CI run of commit a32da3a on 2026-12-21,
+extracted mat). Each step runs from the 50 % point of one signal to that of the next. The
+column "before" is the same bench run once on commit 51c89c4, the former timer, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - step
+     - this design
+     - before (51c89c4)
+   * - CLK to ``go`` (the routed sequencer's launch)
+     - 0.979 ns
+     - 0.979 ns
+   * - ``go`` to the word line of the read row
+     - 1.038 ns
+     - 1.380 ns
+   * - word line to the fall of ``saep_n`` (the sharing window)
+     - 0.762 ns
+     - 0.498 ns
+   * - PMOS phase, ``saep_n`` low
+     - 0.660 ns
+     - 0.574 ns
+   * - rise of ``saep_n`` to ``dlat`` (transfer and NMOS latch)
+     - 0.263 ns
+     - 0.478 ns
+   * - ``dlat`` to DOUT
+     - 0.994 ns
+     - 0.870 ns
+   * - t_access
+     - 4.696 ns
+     - 4.779 ns
+
+``saen`` rises 0.086 ns before ``saep_n`` does and ``sar_n`` falls 0.175 ns after it, both
+inside the last step. The strobe opens at the end of the PMOS phase, so the last step is the
+winning line rising through the read gate's threshold, not the strobe.
+
+Sharing window
+~~~~~~~~~~~~~~
+
+The sharing window runs from the word line's 50 % point to the fall of ``saep_n``. A longer
+window gives the stored 1 more of its split and costs access time one for one. The sharing
+segment of the timer was chosen from the table below, in which each row is the same tree with
+only that segment changed, at ss, 1.62 V, -40 C with the nominal draw. The fraction, the read
+signal, the margin and the written 1 come from ``signoff sim`` runs of the noise and margin
+benches on commit a32da3a; the window and t_access from the access bench, and the timer's
+energy from the energy bench at tt, on commit d51015a, whose precharge differs only in its
+equalizer's device type, which moved the chosen row's t_access by 0.0005 ns between the CI runs
+of the two commits (2026-12-21, schematic blocks with the extracted mat, outside CI except the chosen row's
+window, t_access and timer energy, which are the CI run's).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - sharing segment
+     - window
+     - t_access
+     - stored 1 fraction
+     - read signal of a 1
+     - margin, nominal draw
+     - written 1
+     - timer energy at tt
+   * - the former timer: four l=0.5 stages, pulsed
+     - 0.588 ns
+     - 4.779 ns
+     - 0.579
+     - 94.2 mV
+     - 92.9 mV
+     - 735.6 mV
+     - 1.170 pJ
+   * - four short stages and two inverters
+     - 0.654 ns
+     - 4.590 ns
+     - 0.677
+     - 102.8 mV
+     - 101.5 mV
+     - 722.0 mV
+     - 0.960 pJ
+   * - two long, two short and two inverters (chosen)
+     - 0.762 ns
+     - 4.696 ns
+     - 0.717
+     - 107.2 mV
+     - 105.9 mV
+     - 723.3 mV
+     - 0.958 pJ
+   * - four long stages and two inverters
+     - 0.879 ns
+     - 4.812 ns
+     - 0.748
+     - 110.6 mV
+     - 109.4 mV
+     - 724.4 mV
+     - 0.958 pJ
+
+The fraction is the held read's split at the live columns' ``saep_n`` over its split where
+the word line starts to fall (``noise`` bench, ``share1_fraction``). The written 1 is the
+victim cell's level after its restore in the margin bench. The chosen segment keeps 5 % or
+more of the access limit in hand and takes 72 % of the settled split at ss, -40 C; four long
+stages would take 75 % but read 4.81 ns. At every corner the fraction is as follows (``noise``
+bench, the CI run of commit a32da3a on 2026-12-21, extracted mat; the sensing instant is taken
+from the held row's word line in the slice's deck, so it differs a little from the access
+bench's window):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - corner
+     - sensing instant after the word line
+     - split at sensing
+     - settled split
+     - fraction
+   * - tt
+     - 0.424 ns
+     - 136.0 mV
+     - 204.5 mV
+     - 0.665
+   * - ss_cold
+     - 0.805 ns
+     - 97.8 mV
+     - 136.4 mV
+     - 0.717
+   * - ff_hot
+     - 0.337 ns
+     - 188.1 mV
+     - 276.4 mV
+     - 0.681
+   * - sf
+     - 0.650 ns
+     - 124.9 mV
+     - 156.9 mV
+     - 0.796
+   * - fs
+     - 0.642 ns
+     - 83.6 mV
+     - 141.0 mV
+     - 0.593
+
 Supplies
 --------
 
 VBLP is a fixed supply that does not track VDD. When the precharge equalizes a column after a
 read or a refresh, the restored line sits near VDD - Vt and the other near 0 V, so the pair
-settles above 0.45 V and VBLP must sink the difference. At tt, a refresh cycle took 0.175 pJ from VBLP and gave back 0.369 pJ (counted at VDD;
-0.097 pC sourced and 0.205 pC sunk), so a source for VBLP must sink about 11 uA net at one
-operation every 10 ns, and more at the start of each precharge (energy bench, schematic
-blocks with the extracted mat, the CI run of commit 1ad2b0d on 2026-12-21). The energy row counts only what VBLP sources.
+settles above 0.45 V where the restored 1 is high (ff, 85 C) and VBLP must sink the difference,
+and below it where the 1 is low (ss, -40 C) and VBLP must source it. The precharge ties each
+column to VBLP at the middle node of its equalizer, so the lines share first and VBLP sees only
+what is left. A source for VBLP must sink and source at least the following, per operation
+every 10 ns; the mean is the charge over one read's cycle divided by 10 ns, the peak is the
+largest value at the record's time points (``idle`` bench, one read of row 0, the CI run of commit a32da3a on 2026-12-21, extracted
+mat).
 
-The idle current is leakage. One microsecond after the last operation, every supply together draws 0.035 uA at tt
-against the project's 0.2 uA (energy bench). At 85 C with fast n-channel devices it rises to
-7.48 uA (ff_hot) and 1.94 uA (fs), and is 0.005 uA at ss_cold and sf (idle bench, printed at
-every corner, the CI run of commit 1ad2b0d on 2026-12-21).
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - sunk, mean
+     - sourced, mean
+     - sunk, peak
+     - sourced, peak
+   * - tt
+     - 13.6 uA
+     - 5.3 uA
+     - 174 uA
+     - 190 uA
+   * - ss_cold
+     - 4.0 uA
+     - 5.9 uA
+     - 35 uA
+     - 187 uA
+   * - ff_hot
+     - 28.8 uA
+     - 4.0 uA
+     - 339 uA
+     - 179 uA
+   * - sf
+     - 7.1 uA
+     - 6.6 uA
+     - 128 uA
+     - 231 uA
+   * - fs
+     - 9.8 uA
+     - 7.0 uA
+     - 52 uA
+     - 153 uA
+
+The worst sink is 28.8 uA mean (339 uA peak) at ff_hot, the worst source 7.0 uA mean at fs
+and 231 uA peak at sf. Before the tie moved
+to the equalizer's middle node the same bench gave 38.3 uA sunk at ff_hot and 12.3 uA sourced
+at sf (one run on commit 51c89c4).
+
+The idle current is leakage. One microsecond after the last operation, every supply together
+draws 0.039 uA at tt against the project's 0.2 uA (energy bench). At 85 C with fast n-channel
+devices it rises to 8.10 uA (ff_hot) and 2.20 uA (fs), and is 0.005 uA at ss_cold and sf (idle
+bench, printed at every corner, the CI run of commit a32da3a on 2026-12-21).
+
+Energy
+~~~~~~
+
+The energy row is one refresh cycle from CLK to CLK on the costliest step of the refresh
+counter, the one whose row address flips every bit (row 8 after row 7, and row 0 after row 15),
+with the pin buffers and without the DOUT pins. Each block has its own supply at VDD, and VBLP
+counts at VDD where it sources (``energy`` bench at tt, the CI run of commit a32da3a on 2026-12-21, extracted mat).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - block
+     - before, with the wire loads
+     - this design
+     - change
+   * - timer
+     - 1.208 pJ
+     - 0.958 pJ
+     - -0.250 pJ
+   * - row decoder and word lines
+     - 0.701 pJ
+     - 0.532 pJ
+     - -0.169 pJ
+   * - sense amplifiers (lines and cells restored)
+     - 1.178 pJ
+     - 1.126 pJ
+     - -0.052 pJ
+   * - VBLP, where it sources
+     - 0.177 pJ
+     - 0.094 pJ
+     - -0.083 pJ
+   * - pin buffers
+     - 0.076 pJ
+     - 0.084 pJ
+     - +0.008 pJ
+   * - mat (plate) and column I/O
+     - 0.001 pJ
+     - 0.001 pJ
+     - 0
+   * - costliest refresh (the row)
+     - 3.342 pJ
+     - 2.794 pJ
+     - -0.548 pJ
+   * - mean of the counter's 16 steps
+     - -
+     - 2.681 pJ
+     -
+   * - read cycle, with and without the DOUT pin loads
+     - -
+     - 3.679 and 3.407 pJ
+     -
+
+The "before" column is the circuit of commit 51c89c4 with the wire loads added, on the refresh
+of row 8 after row 7 in a scratch deck that drives the core's register-side pins at the
+sequencer's launch time (not part of CI); the same deck read 3.245 pJ without the wire loads,
+against 3.234 pJ on the co-simulated bench. The costliest steps are row 8 after row 7
+(2.784 pJ) and row 0 after row 15 (2.794 pJ), where all four address bits flip; a step that
+flips one bit takes 2.625 to 2.649 pJ. The energy row is met with 0.206 pJ to the limit and
+0.056 pJ to the 2.85 pJ the design aims at, so that the sense row's drawing has room. VBLP
+sinks 0.246 pJ in the same cycle, which is not credited.
+
+Every control net carries its estimated wire load: 10 um of metal 2 at 0.1 fF/um from the
+pin buffers, the timer and the predecoder beside the sense row to their blocks or the first
+column, 20 um for the data lines, and for each predecode line the run to its row in both mats.
 
 Behavioural model
 -----------------
@@ -226,7 +478,7 @@ bisection to 4 mV and the sigma corrected for that bracket). It then runs the mo
 parameters and compares it with a transistor read of a 1 and a 0 written into the same column
 at cycle timing. The row takes the larger error of the two data.
 
-.. list-table:: Model bench, the CI run of commit 1ad2b0d on 2026-12-21 (extracted mat, schematic blocks)
+.. list-table:: Model bench, the CI run of commit a32da3a on 2026-12-21 (extracted mat, schematic blocks)
    :header-rows: 1
 
    * - corner
@@ -237,50 +489,55 @@ at cycle timing. The row takes the larger error of the two data.
      - Cb/Cs
      - sigma_os (mV)
    * - tt
-     - 137.1 / 134.3 / 249.9
-     - -202.5 / -203.7 / -252.6
-     - 2.83
-     - 0.933
-     - 0.931
-     - 6.24
+     - 151.5 / 150.0 / 230.5
+     - -214.8 / -212.1 / -255.0
+     - 2.70
+     - 0.891
+     - 0.914
+     - 7.51
    * - ss_cold
-     - 80.0 / 80.2 / 147.1
-     - -210.3 / -209.8 / -247.4
-     - 0.55
-     - 0.736
-     - 0.947
-     - 6.08
+     - 104.0 / 103.0 / 141.7
+     - -227.1 / -220.6 / -249.5
+     - 6.45
+     - 0.724
+     - 0.933
+     - 6.36
    * - ff_hot
-     - 191.9 / 187.6 / 350.6
-     - -197.6 / -200.3 / -256.1
-     - 4.34
-     - 1.126
-     - 0.928
-     - 5.61
+     - 197.5 / 194.0 / 320.9
+     - -204.2 / -201.5 / -257.8
+     - 3.48
+     - 1.063
+     - 0.910
+     - 7.23
    * - sf
-     - 121.9 / 119.7 / 193.7
-     - -217.6 / -215.7 / -248.3
-     - 2.20
-     - 0.828
-     - 0.950
-     - 6.34
+     - 135.5 / 134.8 / 182.3
+     - -223.3 / -218.5 / -250.2
+     - 4.84
+     - 0.803
+     - 0.936
+     - 9.48
    * - fs
-     - 78.2 / 77.0 / 160.1
-     - -189.5 / -190.3 / -247.8
-     - 1.21
-     - 0.762
-     - 0.948
-     - 6.02
+     - 90.9 / 90.1 / 148.4
+     - -206.8 / -208.9 / -250.1
+     - 2.12
+     - 0.736
+     - 0.930
+     - 6.94
 
-The ideal sharing overstates a stored 1 by 67 to 159 mV and a stored 0 by 32 to 58 mV, so no
-single Cb/Cs fits both. The bank's sigma_os (5.6 to 6.3 mV) is a coarse figure from 32
-instances; the offset row's 100 draws give 4.89 mV at ss, -40 C.
+The ideal sharing overstates a stored 1 by 39 to 127 mV and a stored 0 by 29 to 56 mV, so no
+single Cb/Cs fits both. The bank's sigma_os (6.4 to 9.5 mV) is a coarse figure from 32
+instances; the offset row's 100 draws give 5.54 mV at ss, -40 C. The bank's 9.5 mV at sf is
+listed as an open finding (``signoff/pending``). The written 1 is lower than with the former
+timer at the fast corners (0.891 against 0.933 V at tt, 1.063 against 1.126 V at ff, 85 C),
+because the restore is now counted in stages from the restore latch and is 1.8 ns at tt.
 
 The stretch row's Monte Carlo (``scripts/model_mc.py``) takes the same parameters at 1.5 V and
 reads the model 1,000 times with fixed seeds. Each draw writes a checkerboard, holds every row 10 us (the
 refresh interval), draws every column's offset and every write's level from their spreads,
-and reads the words back. No read failed in 1,000 draws at any of the five corners
-(``model_mc`` stretch row, the CI run of commit 1ad2b0d on 2026-12-21).
+and reads the words back. No read failed in 1,000 draws at tt, ss_cold, ff_hot and sf
+(``model_mc`` stretch row, the CI run of commit a32da3a on 2026-12-21). At fs the bank of
+sense amplifiers gives no sigma_os at 1.5 V, so the row has no figure there; it is listed in
+``signoff/pending``.
 
 Logic
 -----
@@ -292,26 +549,26 @@ resets in the middle of traffic. It checks every output of the sequencer against
 model of the protocol, the memory's contents and DOUT, and that every row is restored within
 the 20 us window. The reset test (``benches/logic/reset_tb.sv``) drives unknown and toggling
 inputs through four resets and fails on any unknown output after reset. Both run in Icarus
-Verilog through ``scripts/logic_bench.py`` (``make logic``). In the CI run of commit 1ad2b0d on 2026-12-21 the sequencer bench gave 0 failures and the reset test 0 unknown outputs.
+Verilog through ``scripts/logic_bench.py`` (``make logic``). In the CI run of commit a32da3a on 2026-12-21 the sequencer bench gave 0 failures and the reset test 0 unknown outputs.
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd (``flow/``,
 ``scripts/sequencer_flow.py``, ``make flow``) with the slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95) corners and a derate of 5 % on every delay. Its CLK pin drives the registers
 directly: the flow's clock tree step is told to skip the CLK net, because two levels of
 clock buffers added 0.5 ns to CLK-to-output, which the read access cannot spare. The output
-registers drive the core's pins without port buffers for the same reason. In the CI run of commit 1ad2b0d on 2026-12-21 the routed sequencer had 0.049 ns of setup and 0.774 ns of
+registers drive the core's pins without port buffers for the same reason. In the CI run of commit a32da3a on 2026-12-21 the routed sequencer had 0.049 ns of setup and 0.774 ns of
 hold slack at the slow corner, 0.684 and 0.263 ns at the fast corner, and no routing,
 antenna, slew or capacitance violation.
 
 The sequencer's own energy is 3.65 pJ a 10 ns cycle at tt_025C_1v80 (the flow's power
 report, with a read or write every cycle, data and address toggling at 0.5 and one REF every
-625 ns, the CI run of commit 1ad2b0d on 2026-12-21). It is stated beside the energy row, which counts the macro's analog core
+625 ns, the CI run of commit a32da3a on 2026-12-21). It is stated beside the energy row, which counts the macro's analog core
 and pin buffers only.
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of commit 1ad2b0d in a fresh clone on 2026-12-21
+Every figure below is from the CI run of commit a32da3a in a fresh clone on 2026-12-21
 (``signoff run signoff/fringe_shield.toml``), unless its row names another run. Worst means
 the worst over the row's corners, temperatures and mismatch draws.
 
@@ -332,62 +589,65 @@ the worst over the row's corners, temperatures and mismatch draws.
    * - sense margin, both data
      - ss, 1.62 V, -40 C and 85 C, 40 mismatch draws each
      - >= 30 mV
-     - 63.4 mV at -40 C (85 C: 72.7 mV; medians 79.0 and 87.5 mV)
+     - 78.8 mV at -40 C (85 C: 84.2 mV; medians 101.3 and 100.7 mV)
      - extracted mat
    * - sense amplifier offset sigma
      - ss, 1.62 V, -40 C and 85 C, 100 draws each
      - <= 8 mV
-     - 4.89 mV at -40 C (85 C: 4.54 mV)
+     - 5.54 mV at -40 C (85 C: 5.43 mV)
      - schematic
    * - mean offset (project row)
      - as above
      - +/-2 mV
-     - -0.42 mV at -40 C (85 C: -0.25 mV)
+     - -0.27 mV at 85 C (-40 C: -0.19 mV)
      - schematic
    * - neighbour-coupled noise
      - checkerboard aggressors, every corner
      - <= 10 mV
-     - 1.96 mV at ff_hot (tt 1.75 mV)
+     - 1.90 mV at ff_hot (tt 1.57 mV)
      - extracted mat
    * - read access, CLK to DOUT
-     - ss, 1.62 V, -40 C, sequencer launched as routed
+     - ss, 1.62 V, -40 C, sequencer launched as routed, every mat-and-data case after both
+       edges of ``go``
      - <= 5 ns
-     - 4.78 ns
+     - 4.70 ns (a stored 1 in the top mat)
      - extracted mat, co-simulated sequencer
    * - retention of a stored 1, bit line at 0 V
      - ff, 85 C, until the cell's margin is 30 mV
      - >= 20 us
-     - 1449 us at 1.62 V (1.98 V: 2772 us)
+     - 1449 us at 1.62 V (1.98 V: 2776 us)
      - extracted mat
    * - retention at tt, 70 C (stretch)
      - as above
      - >= 1 ms
-     - 7.38 ms
+     - 7.40 ms
      - extracted mat
    * - bump-up margin
      - written at 1.62 V, read at 1.98 V, every corner
      - >= 30 mV
-     - 86.2 mV at ff_hot (tt 87.3 mV)
+     - 87.1 mV at ff_hot (tt 90.9 mV)
      - extracted mat
    * - energy of a row cycle
-     - one refresh cycle, tt, every block's supply, VBLP where it sources
+     - one refresh cycle on the counter's costliest step, tt, every block's supply, VBLP
+       where it sources
      - <= 3 pJ
-     - 2.988 pJ; a read cycle with its DOUT load 3.99 pJ
+     - 2.794 pJ; mean of the 16 steps 2.681 pJ; a read cycle 3.679 pJ with its DOUT loads
+       and 3.407 pJ without
      - extracted mat
    * - idle current (project row)
      - 1 us after the last operation, tt
      - <= 0.2 uA
-     - 0.035 uA
+     - 0.039 uA
      - extracted mat
    * - model against transistors
      - read signal of a written 1 and 0, every corner
      - <= 10 mV
-     - 4.34 mV at ff_hot
+     - 6.45 mV at ss_cold
      - model and extracted mat
    * - model Monte Carlo (stretch)
      - 1,000 reads at 1.5 V, every corner
      - 0 failures
-     - 0
+     - 0 at tt, ss_cold, ff_hot and sf; no figure at fs (``signoff/pending``)
      - model
    * - sequencer bench, reset test
      - Icarus, around the model
@@ -417,8 +677,8 @@ the worst over the row's corners, temperatures and mismatch draws.
 
 The mat's coupling figure is from its own configuration in the same CI run, which ends in
 SIGNOFF PASS with DRC, LVS and extraction clean. The mismatch draws of this run differ from
-those of earlier runs, because the column I/O gained two devices, which moves the draw of every
-device after them.
+those of earlier runs, because the timer and the precharge changed their devices, which moves
+the draw of every device after them.
 
 Stored levels
 ~~~~~~~~~~~~~
@@ -434,18 +694,20 @@ word line is not boosted.
      - stored 1
      - stored 0
    * - ss, 1.62 V, -40 C, 40 mismatch draws
-     - 717 to 761 mV
+     - 694 to 756 mV
      - -32 to -30 mV
    * - ss, 1.62 V, 85 C, 40 mismatch draws
-     - 767 to 810 mV
+     - 732 to 792 mV
      - -34 to -32 mV
    * - tt, written at 1.62 V, read at 1.98 V (bump)
-     - 1076 mV
+     - 1046 mV
      - 224 mV
 
 The bump-up case lifts a stored 0 by about 0.26 V through the plate (72 % of the 0.36 V step),
-so its signal falls to 89 mV against VBLP at tt; the bump row still meets 30 mV with 86.2 mV at
-its worst corner.
+so its signal falls to 92 mV against VBLP at tt; the bump row still meets 30 mV with 87.1 mV at
+its worst corner. The stored 1 is 5 to 35 mV lower at ss and 30 mV lower in the bump case than
+with the former timer, whose word line stayed open about 1 ns longer after the restore latch
+fired; the longer sharing window more than makes up for it in the margin.
 
 
 Design
@@ -472,6 +734,18 @@ isolation devices to about VDD - Vt, which is all the cell takes. The column I/O
 through a clocked inverter strobed by ``dlat``; its pull-down is split into two legs of opposite
 order, so that the charge each leg's strobe device throws onto BT as ``dlat`` rises cancels.
 
+The timer is one chain of about 30 stages that the edge of ``go`` runs down once a cycle.
+Its delay stages are minimum inverters starved on each side by two series l=1 devices whose
+gates never move, so each stage switches once a cycle and its rise and fall are equal. Each
+enable is the window between two taps, formed by an xor and a line driver: ``pre`` falls with
+``go``, the word line rises after a replica of the predecoder's nand3 and inverter, ``saep_n``
+falls after the sharing segment (two long stages, two short ones and two inverters, so that
+either edge of ``go`` gives the same window), the PMOS phase lasts two long stages, ``saen``
+rises as it ends and ``sar_n`` falls two gates later, and the word line closes ten stages
+after that. Because the restore is counted from the restore latch, a longer sharing window
+never shortens it. At the operating point every tap equals ``go`` or its complement, so every
+window is closed without a reset.
+
 .. image:: mat_layout.png
    :width: 90 %
 
@@ -493,7 +767,7 @@ Planar DRAM Cell for Embedded Application* (sections II and III). That cell was 
      - 2.5 V, word line at the supply
      - 1.62 to 1.98 V, word line at VDD with no boost, because the kit offers no second supply
        for a boosted word line. A written 1 therefore sits a threshold below VDD (0.865 V at
-       ff, 85 C, 1.62 V in the retention bench of the CI run of commit 1ad2b0d on 2026-12-21, extracted mat).
+       ff, 85 C, 1.62 V in the retention bench of the CI run of commit a32da3a on 2026-12-21, extracted mat).
    * - bit-line precharge
      - half the supply
      - a fixed 0.45 V, near half the written 1, so the latch must sense PMOS first with
@@ -528,18 +802,18 @@ Curves
    :width: 70 %
 
 The read signal against the stored level at the sensing instant, from the model bench's
-block reads, with the ideal sharing beside it. Block reads at ss, -40 C, tt and ff, 85 C (model bench, the CI run of commit 1ad2b0d on 2026-12-21).
+block reads, with the ideal sharing beside it. Block reads at ss, -40 C, tt and ff, 85 C (model bench, the CI run of commit a32da3a on 2026-12-21).
 
 .. image:: margin_draws.png
    :width: 70 %
 
-The sense margin of each mismatch draw at ss, 1.62 V, on the extracted mat. Each draw deducts its noise; 40 draws at -40 C and 40 at 85 C (margin row, the CI run of commit 1ad2b0d on 2026-12-21).
+The sense margin of each mismatch draw at ss, 1.62 V, on the extracted mat. Each draw deducts its noise; 40 draws at -40 C and 40 at 85 C (margin row, the CI run of commit a32da3a on 2026-12-21).
 
 .. image:: retention_decay.png
    :width: 70 %
 
 A stored 1 decaying with its bit line held at 0 V, at ff and 85 C, with the level at which
-its margin falls to 30 mV. Retention bench, the CI run of commit 1ad2b0d on 2026-12-21.
+its margin falls to 30 mV. Retention bench, the CI run of commit a32da3a on 2026-12-21.
 
 The plots are made by ``make plots`` (``scripts/plots.py`` and ``layout/plot.py``) from the run
 folders of a ``signoff run`` of ``signoff/fringe_shield.toml``.

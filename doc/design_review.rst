@@ -244,3 +244,92 @@ Review of the revised plan
        shielded to unshielded ratio, for the mat and again for the sense row.
      - ``coupling`` row of ``signoff/mat.toml``; the shield fault; ``noise`` and ``margin``
        rows.
+
+Review of the landed macro
+--------------------------
+
+The landed macro was read against the specification and re-run on its costliest cases: the
+refresh whose address flips every bit, every mat-and-data case of the read, and the cell's
+charge sharing against the sensing instant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The energy row was measured on the refresh of row 1 after row 0, where one address bit
+       flips. The refresh of row 8 after row 7, where all four flip, took 3.234 pJ at tt, and
+       pin-buffer outputs, predecode lines and the timer's lines to the sense row carried no
+       wire load.
+     - serious
+     - Every control net carries its estimated wire load (``top/core.spice``,
+       ``cells/row_decoder.spice``). The bench writes every row and refreshes all 16 steps of
+       the counter, and the row takes the step whose address flips most, with the 16-step mean
+       and the read cycle with and without its DOUT loads beside it. The timer, the
+       predecoder and the precharge were cut in the same change (``doc/failures.rst``,
+       Energy over 3 pJ on the costliest refresh).
+     - ``energy`` row: 2.794 pJ on the refresh of row 0 after row 15, mean of the 16 steps 2.681 pJ (the CI run of commit a32da3a on 2026-12-21).
+   * - D2
+     - ``saep_n`` fell about 0.3 ns after the word line was full, so a stored 1 gave about
+       54 % of its settled split, and the access row's 0.22 ns of room was what the window had
+       been traded for.
+     - serious
+     - The read path was measured and kept as a table, and time was taken from the decode
+       replica, the mat select and the strobe and given to the sharing window (0.76 ns at ss,
+       -40 C against 0.50 ns). The stored 1's fraction of its settled split is printed at
+       every corner.
+     - ``access`` row and its path table; ``noise`` bench prints ``share1_fraction``
+       (72 % at ss_cold, the CI run of commit a32da3a on 2026-12-21); the window table in ``doc/datasheet.rst``.
+   * - D4
+     - The access bench never timed a bottom-mat read: the first read was untimed and the
+       bottom-mat read of FFFF followed FFFF.
+     - moderate
+     - The reads are ordered so that each mat-and-data case turns all 16 DOUT bits over, after
+       each edge of ``go``, and the bench prints each case and the one that sets the figure.
+     - ``access`` row: 4.696 ns, set by a stored 1 in the top mat after a falling edge of
+       ``go`` (the CI run of commit a32da3a on 2026-12-21); ``tests/test_access_time.py``.
+   * - D8
+     - The datasheet gave VBLP's current at tt only; at ff_hot VBLP sinks several times more,
+       and at ss_cold it sources.
+     - minor
+     - The idle bench prints VBLP's mean sunk and sourced current over the read's cycle and
+       their peaks at every corner; the datasheet's Supplies section gives the worst of each.
+     - ``idle`` bench at every corner (the CI run of commit a32da3a on 2026-12-21); ``tests/test_idle_current.py``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E4
+     - 85 % of the settled split and an access of 4.75 ns or less could not both hold, and the
+       word line fell a fixed time after ``go``, so a later ``saep_n`` would have shortened the
+       cell's restore.
+     - serious
+     - Every enable is a window between two taps of one chain of stages, so the word line
+       falls ten stages after the restore latch fires, wherever the sharing window ends. The
+       window was chosen from a measured table of window, access, margin, written 1 and timer
+       energy.
+     - ``access``, ``margin``, ``retention`` and ``bump`` rows; the window table in
+       ``doc/datasheet.rst``.
+   * - E5
+     - The 2.85 pJ target had no source: from 3.23 pJ with wire loads still to add, about
+       0.55 pJ had to go from the timer, the decoder's logic and the pin buffers.
+     - serious
+     - The budget table was rebuilt from the measured split; the timer's long-channel delay
+       line and pulsed chain became one chain of current-starved stages that switch once a
+       cycle, the predecoder's nand3 was halved, and the precharge ties to VBLP at the
+       equalizer's middle node.
+     - ``energy`` row with its split (the CI run of commit a32da3a on 2026-12-21); the budget table in ``doc/datasheet.rst``.

@@ -286,3 +286,52 @@ Retention at 25 C outlasting its record
    at 0.654 V after the 50 ms hold record, above its 30 mV level of 0.509 V, so the script found
    no crossing and failed. Cause: the record was sized for 85 C and 70 C. Fix: where the node
    has not crossed, the script holds a second record of 2 s (103.5 ms read at tt, 1.62 V).
+
+Energy over 3 pJ on the costliest refresh
+   Moved to the refresh that flips every address bit, the energy row read 3.245 pJ at tt, and
+   3.342 pJ once every control net carried its wire load (scratch core deck driven at the
+   sequencer's launch time, schematic blocks with the extracted mat). Cause: the decoder's
+   logic (0.70 pJ with the word lines) and the timer (1.21 pJ), whose eight l=1 delay stages
+   and pulsed chain switched slow, wide gates twice a cycle. Attempt 1: the precharge ties at
+   l=0.5 and 0.3, so that the tie on the low line would source less; VBLP's share fell from
+   0.177 to 0.133 pJ but the longer gates added more on ``pre`` (3.277 and 3.251 pJ). Attempt 2:
+   the timer as one chain of current-starved stages with an xor a window, the predecoder's
+   nand3 at 0.64 um: 3.015 pJ, the xors at twice the minimum with slow taps burning 0.45 pJ.
+   Attempt 3: minimum xors fed from restoring inverters, the precharge tied at the
+   equalizer's middle node, and a restore of ten stages: 2.815 pJ on the co-simulated energy
+   bench, and 2.794 pJ once the equalizer's halves were lvt (below), CI run of commit a32da3a.
+
+Starved stages that stored their own charge
+   A delay stage starved by one long device got faster as the device got longer: l=8 gave
+   0.075 ns at tt against 0.23 ns at l=4, because the starver's inverted channel charges the
+   stage's middle node and feeds the output edge. Fix: two l=1 starvers in series on each
+   side (0.13 ns at tt, 0.23 ns at ss, -40 C), and more stages for a longer delay.
+
+A window that depended on the edge of go
+   The first chain used stages starved on one side only. Their slow edge crossed the next
+   gate's threshold at a different point for a rising and a falling tap, so the PMOS pulse
+   was 0.95 ns after one edge of ``go`` and 0.4 ns after the other at ss, -40 C. Balanced stages
+   fixed the pulse, but with three long stages in the sharing segment the window still
+   differed by 0.05 ns between the two edges at ff, 85 C, and the model row read 10.27 mV
+   there: the compare deck's read of a 0 and the table read fell on different edges while
+   the line was still sharing quickly. Fix: each kind of stage in an even number (two long,
+   two short, two inverters), which gave 3.46 mV at ff, 85 C (model bench, one run).
+
+Access with a longer sharing window
+   A sharing window of 0.88 ns at ss, -40 C (four long stages) read 4.74 ns, with no room
+   under the 4.75 ns target; a restore latch at 0.84 um gained 0.15 ns but cost 0.09 pJ a
+   cycle. Fix: time taken outside the sharing: the decode replica cut to the predecoder's
+   nand3 and inverter (the word lines not addressed stay below 0.05 V at ss, tt and ff),
+   the mat select's inverter doubled (0.14 ns), and ``dlat`` opened at the end of the PMOS
+   phase (0.1 ns). The window is 0.76 ns at an access of 4.696 ns (CI run of commit a32da3a).
+
+Precharge halves too weak in one mismatch draw
+   With the tie moved to the equalizer's middle node and both halves plain nfets, draw 18 of
+   the margin row at ss, -40 C left column 11's lines 0.2 V apart when the next read began,
+   because the half on the high line has its source near VBLP (1.17 V of gate drive against a
+   threshold near 0.75 V). Its operating point also failed every stepping method, and the run
+   hung in the transient operating point until signoff's 30 minute limit (CI run of commit
+   d51015a). A teraohm shunt on every node found the operating point, but the draw then read
+   a margin of 28.9 mV, the unequalized reference column counted as 80 mV of noise. Fix: the
+   halves are lvt; the same draw then finds its operating point without the shunt and reads
+   103.8 mV (one run of that draw's deck outside CI).

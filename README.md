@@ -14,6 +14,8 @@ isolation devices and regenerates on its own nodes from a current-limited common
 pair's nodes then share onto the lines, `saen` fires an lvt nmos latch that pulls the losing
 line to ground, and `sar_n` fires a small restore latch that lifts the winning line through lvt
 isolation devices to about VDD - Vt, which is all the cell takes without a boosted word line.
+The timer (`cells/timer.spice`) sends each edge of `go` once down a chain of current-starved
+stages, and each enable is the window between two of its taps.
 
 ```
  CLK CS WE REF A[3:0] BE[1:0] DIN[15:0] RST_N                       DOUT[15:0]
@@ -41,69 +43,80 @@ isolation devices to about VDD - Vt, which is all the cell takes without a boost
 
 ## Results
 
-Unless a row says otherwise, every figure is from the `.ci/run` of commit 1ad2b0d in a fresh
+Unless a row says otherwise, every figure is from the `.ci/run` of commit a32da3a in a fresh
 clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
-signoff/mat.toml`); the later commits change documents, the open-items list, the comment of one
-fault patch and the line numbers of another only. The CI run of the last of them (3c17c2b,
-27.0 minutes wall, 170.3 CPU-minutes) gave the same figures and SIGNOFF PASS for both
-configurations. The source column says what was simulated: "extracted mat" means the drawn
+signoff/mat.toml`). The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
-schematic netlists of the other blocks (`cells/`), the sense row's estimated wire loads
-(`top/column.spice`) and one residual coupling capacitor a pair of adjacent lines over the
-shields (`top/core.spice`); "schematic" means schematic netlists only; "model" means the
-behavioural model in Icarus. Worst is the worst over the row's corners, temperatures and
-mismatch draws. Both configurations ended in SIGNOFF PASS; `signoff/pending` holds the
-March-pattern self-test and one open finding, neither of which is a row.
+schematic netlists of the other blocks (`cells/`), the estimated wire loads of the sense row
+(`top/column.spice`) and of every control net (`top/core.spice`, `cells/row_decoder.spice`), and
+one residual coupling capacitor a pair of adjacent lines over the shields (`top/core.spice`);
+"schematic" means schematic netlists only; "model" means the behavioural model in Icarus. Worst
+is the worst over the row's corners, temperatures and mismatch draws. Both configurations ended
+in SIGNOFF PASS; `signoff/pending` holds the March-pattern self-test and open findings, none of
+which is a row.
 
 | row | limit | worst | at | typical (tt) | source | status |
 |---|---|---|---|---|---|---|
 | function at typical | 0 errors | 0 | tt | 0 | extracted mat, d_cosim sequencer | met |
 | function at every corner | 0 errors | 0 | tt, ss_cold, ff_hot, sf, fs | 0 | extracted mat, d_cosim sequencer | met |
-| sense margin, both data | ≥ 30 mV | 63.4 mV | ss, 1.62 V, −40 °C, draw 15 of 40 (85 °C: 72.7 mV); medians 79.0 and 87.5 mV | – (row at ss only) | extracted mat | met |
-| sense amplifier offset sigma | ≤ 8 mV | 4.89 mV | ss, 1.62 V, −40 °C, 100 draws (85 °C: 4.54 mV) | – (row at ss only) | schematic (sense amplifier with its column's loads) | met |
-| neighbour-coupled noise | ≤ 10 mV | 1.96 mV | ff_hot (ss_cold 1.31, sf 1.59, fs 1.22) | 1.75 mV | extracted mat | met |
-| read access, clock to data | ≤ 5 ns | 4.78 ns | ss, 1.62 V, −40 °C, sequencer launched at its routed delay | – (row at ss only) | extracted mat, d_cosim sequencer | met |
-| retention of a stored 1, bit line at 0 V | ≥ 20 us | 1449 us | ff, 85 °C, 1.62 V (1.98 V: 2772 us) | see the stretch row | extracted mat | met |
-| bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 86.2 mV | ff_hot (ss_cold 90.5, sf 86.8, fs 88.2) | 87.3 mV | extracted mat | met |
-| energy of a row cycle | ≤ 3 pJ | 2.988 pJ | tt | 2.988 pJ | extracted mat | met, 0.4 % inside |
-| model against transistors | ≤ 10 mV | 4.34 mV | ff_hot (ss_cold 0.55, sf 2.20, fs 1.21) | 2.83 mV | model against extracted mat | met |
+| sense margin, both data | ≥ 30 mV | 78.8 mV | ss, 1.62 V, −40 °C, draw 16 of 40 (85 °C: 84.2 mV); medians 101.3 and 100.7 mV | – (row at ss only) | extracted mat | met |
+| sense amplifier offset sigma | ≤ 8 mV | 5.54 mV | ss, 1.62 V, −40 °C, 100 draws (85 °C: 5.43 mV) | – (row at ss only) | schematic (sense amplifier with its column's loads) | met |
+| neighbour-coupled noise | ≤ 10 mV | 1.90 mV | ff_hot (ss_cold 1.27, sf 1.52, fs 1.18) | 1.57 mV | extracted mat | met |
+| read access, clock to data | ≤ 5 ns | 4.696 ns | ss, 1.62 V, −40 °C, a stored 1 in the top mat after a falling edge of `go` (bottom 1: 4.614, bottom 0: 4.525, top 0: 4.433 ns) | – (row at ss only) | extracted mat, d_cosim sequencer | met |
+| retention of a stored 1, bit line at 0 V | ≥ 20 us | 1449 us | ff, 85 °C, 1.62 V (1.98 V: 2776 us) | see the stretch row | extracted mat | met |
+| bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 87.1 mV | ff_hot (ss_cold 96.1, sf 88.6, fs 94.6) | 90.9 mV | extracted mat | met |
+| energy of a row cycle | ≤ 3 pJ | 2.794 pJ | tt, the refresh of row 0 after row 15 (row 8 after row 7: 2.784); mean of the 16 steps 2.681 pJ | 2.794 pJ | extracted mat | met, 6.9 % inside |
+| model against transistors | ≤ 10 mV | 6.45 mV | ss_cold (tt 2.70, ff_hot 3.48, sf 4.84, fs 2.12) | 2.70 mV | model against extracted mat | met |
 | sequencer bench | 0 failures | 0 | Icarus, around the model | 0 | model, `rtl/sequencer.sv` | met |
 | reset test | 0 unknown outputs | 0 | Icarus | 0 | model, `rtl/sequencer.sv` | met |
 | sequencer slack | ≥ 0 ns | 0.049 ns | setup at ss_n40C_1v60, 5 % derate (hold 0.774; ff_n40C_1v95: setup 0.684, hold 0.263) | – | routed sequencer | met |
 | sequencer routing, antenna and design rules | 0 | 0 | both corners | – | routed sequencer | met |
-| stretch: retention at tt, 70 °C | ≥ 1000 us | 7383 us | tt, 70 °C | 7383 us | extracted mat | met |
-| stretch: model Monte Carlo at 1.5 V | 0 failures | 0 | every corner, 1,000 draws each | 0 | model | met |
+| stretch: retention at tt, 70 °C | ≥ 1000 us | 7398 us | tt, 70 °C | 7398 us | extracted mat | met |
+| stretch: model Monte Carlo at 1.5 V | 0 failures | 0 | tt, ss_cold, ff_hot, sf, 1,000 draws each; no figure at fs | 0 | model | met at four corners; fs in `signoff/pending` |
 | project: read_ok in every margin draw | 1 | 1 | all 80 draws | – | extracted mat | met |
-| project: mean offset | within ±2 mV | −0.42 mV | ss, 1.62 V, −40 °C (85 °C: −0.25 mV) | – | schematic | met |
-| project: idle current, 1 us after the last operation | ≤ 0.2 uA | 0.0349 uA | tt | 0.0349 uA | extracted mat | met |
-| project, stretch: idle current at every corner | printed against 0.2 uA | 7.48 uA | ff_hot (fs 1.94, sf 0.0051, ss_cold 0.0048) | 0.0344 uA | extracted mat (idle bench) | printed; over 0.2 uA at ff_hot and fs |
-| mat: coupling Cc/Cb | ≤ 0.3 % | 0.00023 % | ss_cold (tt 0.00022 %, ff_hot 0.00008 %) | 0.00022 % | extracted mat alone (`signoff/mat.toml`) | met |
+| project: mean offset | within ±2 mV | −0.27 mV | ss, 1.62 V, 85 °C (−40 °C: −0.19 mV) | – | schematic | met |
+| project: idle current, 1 us after the last operation | ≤ 0.2 uA | 0.0389 uA | tt | 0.0389 uA | extracted mat | met |
+| project, stretch: idle current at every corner | printed against 0.2 uA | 8.10 uA | ff_hot (fs 2.20, sf 0.0047, ss_cold 0.0050) | 0.0377 uA | extracted mat (idle bench) | printed; over 0.2 uA at ff_hot and fs |
+| mat: coupling Cc/Cb | ≤ 0.3 % | 0.00023 % | ss_cold | 0.00022 % | extracted mat alone (`signoff/mat.toml`) | met |
 | mat: DRC, LVS, extraction | clean | clean | Magic full rules, the kit's KLayout deck, netgen against `cells/mat.spice` | – | drawn mat | met |
 
-The mismatch draws of this run differ from those of the runs before it, because the column
-I/O gained two devices, which moves every later device's draw: the worst margin draw went from
-52.6 mV (draw 38, commit aed7146) to 63.4 mV (draw 15) while the medians fell by about 1.5 mV
-under the read gate's larger input load.
+The energy row is taken on the refresh counter's costliest step, where every address bit and
+the mat select flip. Its split at tt, each block on its own supply at the same voltage: timer
+0.958 pJ, sense amplifiers 1.126 pJ, row decoder 0.532 pJ, VBLP 0.094 pJ, pin buffers 0.084 pJ,
+mat and column I/O 0.001 pJ. The same step took 3.234 pJ on commit 51c89c4 and 3.342 pJ once
+every control net carried its wire load. Three changes made the room (`doc/failures.rst`): the
+timer is one chain of current-starved stages whose taps open and close every enable, so each
+stage switches once a cycle; the predecoder's nand3 is half its former width; and the
+precharge ties to VBLP at the middle node of an lvt equalizer, so VBLP no longer sources into
+the low line while the pair shares. A read cycle takes 3.679 pJ with its DOUT pin loads and
+3.407 pJ without. The sequencer's own energy, from the flow's power report at tt_025C_1v80 with
+a command every cycle, is 3.65 pJ a cycle; it is stated beside the energy row and is not part
+of it.
 
-The energy row is met with little room: 2.988 pJ against 3 pJ. Its split at tt, each block on
-its own supply at the same voltage: timer 1.153 pJ, sense amplifiers 1.171 pJ, row decoder
-0.427 pJ, VBLP 0.175 pJ, input buffers 0.053 pJ, column I/O 0.007 pJ, mat 0.003 pJ; a read
-cycle with its output strobe takes 3.991 pJ. The sequencer's own energy, from the flow's power
-report at tt_025C_1v80 with a command every cycle, is 3.65 pJ a cycle; it is stated beside the
-energy row and is not part of it. The idle current is leakage: at 85 °C with fast n-channel
-devices it rises to 2 to 7.5 uA, over the tt limit; the project row holds at tt only.
+The access row has 0.30 ns left at ss_cold on its slowest case, with the sequencer launched as
+routed (every output of the d_cosim bridge reaches half supply 0.951 ns after CLK). The read
+path of that case: CLK to `go` 0.979 ns, `go` to the word line 1.038 ns, the sharing window
+0.762 ns, the PMOS phase 0.660 ns, `saep_n` to `dlat` 0.263 ns, `dlat` to DOUT 0.994 ns. The
+sharing window is 0.26 ns longer than on commit 51c89c4, which read 4.779 ns with a window of
+0.498 ns; the time came from the decode replica, the mat select's inverter and the strobe. A
+stored 1 now gives 72 % of its settled split at ss_cold (tt 67 %, ff_hot 68 %, sf 80 %, fs 59 %,
+`share1_fraction` of the noise bench), against 51 % before. The window was chosen from a table
+of window, access, margin, written 1 and timer energy (`doc/datasheet.rst`, Timing).
 
-The access row has 0.22 ns left at ss_cold with the sequencer launched as routed: every output
-of the d_cosim bridge reaches half supply 0.951 ns after CLK, the flow's worst derated CLK pin
-to output delay (`top/sequencer_cosim.spice`). Two changes made room for it (`doc/failures.rst`):
-the sequencer has no clock buffers, and the column I/O's read gate has a stronger pull-down and
-its strobe fires with the restore latch.
+The timer closes the word line ten stages after the restore latch fires, so the restore no
+longer depends on when sensing ended: 3.1 ns at ss_cold and 1.8 ns at tt. The written 1 is
+lower than before at the fast corners (0.891 against 0.933 V at tt, model bench). The offset
+sigma grew from 4.89 to 5.54 mV; the restore latch now fires 0.18 ns after the PMOS phase ends
+against 0.29 ns before, which is the likely cause (not shown by a separate run).
 
-The model row compares the behavioural model, on parameters that the model bench measures
-from the blocks at that corner, with a transistor read of a 1 and a 0 written into the same
-column at cycle timing. The ideal charge sharing with the measured Cb/Cs overstates the 1 by
-67 to 159 mV and the 0 by 32 to 58 mV, which the five-level table removes
-(`doc/datasheet.rst`, Behavioural model).
+VBLP must sink up to 28.8 uA and source up to 7.0 uA at one operation every 10 ns (ff_hot and
+fs, idle bench), with peaks of 339 and 231 uA (`doc/datasheet.rst`, Supplies).
+
+The model row compares the behavioural model, on parameters that the model bench measures from
+the blocks at that corner, with a transistor read of a 1 and a 0 written into the same column
+at cycle timing. The ideal charge sharing with the measured Cb/Cs overstates the 1 by 39 to
+127 mV and the 0 by 29 to 56 mV, which the five-level table removes (`doc/datasheet.rst`,
+Behavioural model).
 
 Each margin draw deducts the noise as the noise bench measures it: in one held read, the victim
 (column 7, its neighbours sensing) against a reference column that stores the same data
@@ -114,13 +127,13 @@ cell with its share of shield is 2.300 x 2.880 um, 6.62 um2 (the plan's budget i
 the mat is 39.325 x 28.445 um. The word lines are strapped on metal 2; on the extracted mat the
 far column's word line rises 0.3 ps after the near column's at tt and at ss, −40 °C, and
 8.4 ps with all the net's coupling capacitance put on the far column (`layout/wordline_delay.py`,
-Magic RC extraction, run on 2026-12-21 outside CI), against the timer's 0.45 ns from word line
-to `saep_n` at ss_cold. Magic extracts no coupling between bit lines through a grounded
-shield, so every bench carries 0.036 fF between each two adjacent lines beside the extracted
-array: Magic's coupling for the same lines without the shield (0.431 fF,
+Magic RC extraction, run on 2026-12-21 outside CI). Magic extracts no coupling between bit
+lines through a grounded shield, so every bench carries 0.036 fF between each two adjacent lines
+beside the extracted array: Magic's coupling for the same lines without the shield (0.431 fF,
 `layout/unshielded.py`) times the shielded to unshielded ratio of *Effect of Shield Line on
 Noise Margin and Refresh Time of Planar DRAM Cell for Embedded Application*, Table 1
-(0.25 fF against 5.98 fF).
+(0.25 fF against 5.98 fF). This is a borrowed number, to be replaced by a field solve of the
+drawn geometry.
 
 ![the drawn mat](doc/mat_layout.png)
 
@@ -128,8 +141,8 @@ Noise Margin and Refresh Time of Planar DRAM Cell for Embedded Application*, Tab
 
 | fault | patch | caught by | effect in the CI run |
 |---|---|---|---|
-| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row | mean of 100 draws −9.47 mV at −40 °C and −15.38 mV at 85 °C, against ±2 mV |
-| the precharge's equalizer and both ties entered at ten times their length | `tests/faults/precharge_long_channel.patch` | `model` row | the lines are still off VBLP when a read follows a write: err_mv 134 mV at fs (a written 1 read as −41.8 mV) and 28.2 mV at ss_cold; 3.8 to 8.5 mV at tt, ff_hot and sf |
+| the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row | mean of 100 draws −9.46 mV at −40 °C and −15.95 mV at 85 °C, against ±2 mV |
+| the precharge's equalizer halves and its tie entered at l=1, the length of the timer's starvers | `tests/faults/precharge_long_channel.patch` | `model` row | the lines are still off VBLP when a read follows a write: err_mv 221 mV at fs (a written 1 read as −107.7 mV) and 19.3 mV at ss_cold; 3.3 to 7.1 mV at tt, ff_hot and sf |
 | an idle-cycle REF lost while others are owed (the owed count decremented whenever any are owed) | `tests/faults/owed_request_dropped.patch` | `sequencer` row | 6 failures: refreshes owed but never started |
 | the shields drawn but never tied to VSS | `tests/faults/shield_open.patch` | `coupling` row of `signoff/mat.toml` | coupling 0.0002 % to 2.91 % at tt (2.84 % ss_cold, 3.01 % ff_hot, CI run of aed7146); at tt, one `signoff sim` run each: noise 1.83 to 10.15 mV, margin 142.65 to 133.16 mV |
 
@@ -140,8 +153,9 @@ with ngspice, Icarus Verilog, Magic, netgen, KLayout, OpenROAD, Yosys, the kit's
 OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. Both configurations,
 `signoff/fringe_shield.toml` and the mat's own `signoff/mat.toml`, end in SIGNOFF PASS; items
-in `signoff/pending` that are not rows (the March-pattern self-test, an open finding about the
-start state of two benches) are printed by CI and judged by no check.
+in `signoff/pending` that are not rows (the March-pattern self-test and open findings: the
+start state of two benches, the idle current at the hot corners, the model Monte Carlo row at
+fs and 1.5 V, the bank's offset at sf) are printed by CI and judged by no check.
 
 Two commands set everything up; each installs the pinned Python packages of
 `requirements.txt` (gdstk, pytest, matplotlib) that it needs:
@@ -150,30 +164,30 @@ Two commands set everything up; each installs the pinned Python packages of
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
 `.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
-1ad2b0d in a fresh clone on 8 cores (2026-12-21), timed with bash's `time`, took 26.3 minutes
-wall and 164.3 CPU-minutes (159.6 user, 4.7 system); no single simulation took over 10.8
-minutes. CPU-minutes of a bench below are the sum of its runs' wall times, each run on one
-core, from its run folder.
+a32da3a in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 27.1 minutes
+wall and 153.2 CPU-minutes (148.0 user, 5.2 system), and ended in SIGNOFF PASS for both
+configurations; no single simulation took over 9.7 minutes. CPU-minutes of a bench below are
+the sum of its runs' wall times, each run on one core, from its run folder in that run.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| function (co-simulated, every word, both patterns) | 5 corners | 50.3 | 10.8 |
-| margin | 80 draws | 58.2 | 1.1 |
-| model_check | 5 corners | 7.6 | 1.6 |
-| model_mc | 5 corners | 7.8 | 1.7 |
+| margin | 80 draws | 54.5 | 0.9 |
+| function (co-simulated, every word, both patterns) | 5 corners | 33.5 | 7.3 |
+| access (co-simulated, 18 cycles) | 1 | 9.7 | 9.7 |
+| model_check | 5 corners | 8.5 | 2.1 |
+| model_mc | 5 corners | 8.1 | 1.8 |
 | offset | 200 draws | 5.9 | 0.0 |
-| access (co-simulated) | 1 | 5.6 | 5.6 |
-| bump | 5 corners | 5.3 | 1.3 |
-| noise | 5 corners | 3.6 | 0.8 |
-| energy | 1 | 2.8 | 2.8 |
-| flow (OpenROAD, two threads) | 1 | 2.3 wall, about 3.6 CPU | 2.3 |
-| idle | 5 corners | 1.5 | 0.3 |
-| retention (hold and read decks) | 3 | 1.0 | 0.4 |
+| energy (co-simulated, 37 cycles) | 1 | 5.7 | 5.7 |
+| bump | 5 corners | 4.8 | 1.0 |
+| noise | 5 corners | 3.4 | 0.7 |
+| flow (OpenROAD, two threads) | 1 | 2.0 wall, on two threads | 2.0 |
+| idle | 5 corners | 1.3 | 0.3 |
+| retention (hold and read decks) | 3 | 0.8 | 0.3 |
 | logic (Icarus) | 1 | 0.1 | 0.1 |
-| circuit fault on the offset row, 200 draws | 200 | 6.3 | 0.1 |
-| circuit fault on the model row | 5 corners | 7.7 | 1.6 |
+| circuit fault on the offset row, 200 draws | 200 | 5.4 | 0.0 |
+| circuit fault on the model row | 5 corners | 8.2 | 2.2 |
 | logic fault on the sequencer row | 1 | 0.1 | 0.1 |
-| pytest | 283 cases | 1.2 | – |
+| pytest | 349 cases | 1.0 | – |
 
 ## Commands
 
