@@ -13,8 +13,8 @@ xrn go vdd vdd rn vdd vss tm_nand3
 xra rn ra vdd vss tm_inv
 
 * charge sharing
-* 0.78 ns from the word line's 50 % point to saep_n at ss, -40 C, 0.33 ns at ff, 85 C, for either edge of go:
-* each kind of stage comes in an even number, so a rise that is slower than the fall cancels
+* 0.76 to 0.83 ns from the word line's 50 % point to saep_n at ss, -40 C and 0.33 ns at ff, 85 C, over both
+* edges of go: each kind of stage comes in an even number, so a rise that is slower than the fall cancels
 xs1 ra s1 vdd vss tm_delay
 xs2 s1 s2 vdd vss tm_delay
 xs3 s2 s3 vdd vss tm_delay_short
@@ -23,7 +23,7 @@ xs5 s4 s5 vdd vss tm_inv
 xs6 s5 sp vdd vss tm_inv
 
 * pmos phase
-* about 0.6 ns at ss, -40 C and 0.35 ns at tt, as slow as the lvt pair's regeneration
+* 0.55 to 0.66 ns at ss, -40 C and about 0.35 ns at tt, as slow as the lvt pair's regeneration
 xm1 sp m1 vdd vss tm_delay
 xm2 m1 m2 vdd vss tm_delay
 xm3 m2 ph vdd vss tm_inv
@@ -48,7 +48,7 @@ xh10 h9 h10 vdd vss tm_delay
 xh11 h10 he vdd vss tm_inv
 
 * release
-* the latches let go once the word line is down, 0.4 to 0.7 ns after the end tap
+* four stages, so the latches let go only after the word line is down
 xl1 he l1 vdd vss tm_delay
 xl2 l1 l2 vdd vss tm_delay
 xl3 l2 l3 vdd vss tm_delay
