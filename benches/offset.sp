@@ -14,8 +14,8 @@ vinbot blp pb dc 0
 
 * enables
 * the timer's own drivers, fed with the timer's edges at ss, 1.62 V after go (pre falls at 0.62 to 0.67 ns, the
-* pmos pulse starts 0.72 ns after the word line and runs 0.56 to 0.65 ns at -40 C and 0.57 to 0.65 ns at 85 C
-* for the two edges of go, taken here as 0.61 ns; saen rises 0.05 ns before the pulse ends, sar_n falls 0.15 ns
+* pmos pulse starts 0.76 to 0.83 ns after the word line and runs 0.55 to 0.66 ns at -40 C and 0.57 to 0.65 ns at
+* 85 C for the two edges of go, taken here as 0.61 ns; saen rises 0.05 ns before the pulse ends, sar_n falls 0.15 ns
 * and dlat rises 0.27 ns after it); the timer itself would double this bench's cost, and in a column testbench
 * the offset's sigma moved by 0.2 mV between pulses of 0.65 and 0.9 ns
 vpre_in pre_in 0 pwl(0 0 1.60n 0 1.65n {vdd})

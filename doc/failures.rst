@@ -303,8 +303,8 @@ Energy over 3 pJ on the costliest refresh
 
 Starved stages that stored their own charge
    A delay stage starved by one long device got faster as the device got longer: l=8 gave
-   0.075 ns at tt against 0.23 ns at l=4, because the starver's inverted channel charges the
-   stage's middle node and feeds the output edge. Fix: two l=1 starvers in series on each
+   0.075 ns at tt against 0.23 ns at l=4 (a ten-stage chain, one-off ngspice runs), because
+   the starver's inverted channel charges the stage's middle node and feeds the output edge. Fix: two l=1 starvers in series on each
    side (0.13 ns at tt, 0.23 ns at ss, -40 C), and more stages for a longer delay.
 
 A window that depended on the edge of go
@@ -318,9 +318,9 @@ A window that depended on the edge of go
    two short, two inverters), which gave 3.46 mV at ff, 85 C (model bench, one run).
 
 Access with a longer sharing window
-   A sharing window of 0.88 ns at ss, -40 C (four long stages) read 4.74 ns, with no room
-   under the 4.75 ns target; a restore latch at 0.84 um gained 0.15 ns but cost 0.09 pJ a
-   cycle. Fix: time taken outside the sharing: the decode replica cut to the predecoder's
+   In a scratch core deck driven at the sequencer's launch time (outside CI), a sharing window
+   of 0.88 ns at ss, -40 C (four long stages) read 4.74 ns, with no room under the 4.75 ns
+   target; a restore latch at 0.84 um gained 0.15 ns but cost 0.09 pJ a cycle. Fix: time taken outside the sharing: the decode replica cut to the predecoder's
    nand3 and inverter (the word lines not addressed stay below 0.05 V at ss, tt and ff),
    the mat select's inverter doubled (0.14 ns), and ``dlat`` opened at the end of the PMOS
    phase (0.1 ns). The window is 0.76 ns at an access of 4.696 ns (CI run of commit a32da3a).
