@@ -207,14 +207,18 @@ Sharing window
 
 The sharing window runs from the word line's 50 % point to the fall of ``saep_n``. A longer
 window gives the stored 1 more of its split and costs access time one for one. The sharing
-segment of the timer was chosen from the table below, in which each row is the same tree with
-only that segment changed, at ss, 1.62 V, -40 C with the nominal draw. The fraction, the read
-signal, the margin and the written 1 come from ``signoff sim`` runs of the noise and margin
-benches on commit a32da3a; the window and t_access from the access bench, and the timer's
-energy from the energy bench at tt, on commit d51015a, whose precharge differs only in its
+segment of the timer was chosen from the table below, at ss, 1.62 V, -40 C with the nominal
+draw. The last three rows are the same tree with only that segment changed. Their fraction,
+read signal, margin and written 1 come from ``signoff sim`` runs of the noise and margin benches
+on commit a32da3a; their window and t_access from the access bench, and the timer's energy
+from the energy bench at tt, on commit d51015a, whose precharge differs only in its
 equalizer's device type, which moved the chosen row's t_access by 0.0005 ns between the CI runs
-of the two commits (2026-12-21, schematic blocks with the extracted mat, outside CI except the chosen row's
-window, t_access and timer energy, which are the CI run's).
+of the two commits (2026-12-21, schematic blocks with the extracted mat, outside CI except the
+chosen row's window, t_access and timer energy, which are the CI run's). The first row is
+commit 51c89c4 as it stands (the former timer, decoder and precharge, without the control
+wires' loads), run with the present access, noise, margin and energy benches (``signoff sim``
+at ss_cold, and at tt for the energy, 2026-12-21, outside CI; the chosen row's margin, read
+signal and written 1 were re-run the same way on commit f155ef4 and agree to 0.1 mV).
 
 .. list-table::
    :header-rows: 1
@@ -228,14 +232,14 @@ window, t_access and timer energy, which are the CI run's).
      - margin, nominal draw
      - written 1
      - timer energy at tt
-   * - the former timer: four l=0.5 stages, pulsed
-     - 0.588 ns
+   * - the former timer: four l=0.5 stages, pulsed (commit 51c89c4)
+     - 0.498 ns
      - 4.779 ns
-     - 0.579
-     - 94.2 mV
-     - 92.9 mV
-     - 735.6 mV
-     - 1.170 pJ
+     - 0.515
+     - 84.9 mV
+     - 83.6 mV
+     - 736.1 mV
+     - 1.156 pJ
    * - four short stages and two inverters
      - 0.654 ns
      - 4.590 ns
@@ -528,7 +532,8 @@ The ideal sharing overstates a stored 1 by 39 to 127 mV and a stored 0 by 29 to 
 single Cb/Cs fits both. The bank's sigma_os (6.4 to 9.5 mV) is a coarse figure from 32
 instances; the offset row's 100 draws give 5.54 mV at ss, -40 C. The bank's 9.5 mV at sf is
 listed as an open finding (``signoff/pending``). The written 1 is lower than with the former
-timer at the fast corners (0.891 against 0.933 V at tt, 1.063 against 1.126 V at ff, 85 C),
+timer at every corner, most at the fast ones (0.891 against 0.933 V at tt, 1.063 against
+1.126 V at ff, 85 C, 0.724 against 0.736 V at ss, -40 C; CI run of commit 1ad2b0d for the former),
 because the restore is now counted in stages from the restore latch and is 1.8 ns at tt.
 
 The stretch row's Monte Carlo (``scripts/model_mc.py``) takes the same parameters at 1.5 V and

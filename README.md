@@ -45,7 +45,8 @@ stages, and each enable is the window between two of its taps.
 
 Unless a row says otherwise, every figure is from the `.ci/run` of commit a32da3a in a fresh
 clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
-signoff/mat.toml`). The source column says what was simulated: "extracted mat" means the drawn
+signoff/mat.toml`). The `.ci/run` of commit f155ef4, whose later commits change documents and
+comments only, gave every row the same figure. The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the estimated wire loads of the sense row
 (`top/column.spice`) and of every control net (`top/core.spice`, `cells/row_decoder.spice`), and
@@ -105,7 +106,9 @@ of window, access, margin, written 1 and timer energy (`doc/datasheet.rst`, Timi
 
 The timer closes the word line ten stages after the restore latch fires, so the restore no
 longer depends on when sensing ended: 3.1 ns at ss_cold and 1.8 ns at tt. The written 1 is
-lower than before at the fast corners (0.891 against 0.933 V at tt, model bench). The offset
+lower than before at every corner, most at the fast ones (0.891 against 0.933 V at tt, 1.063
+against 1.126 V at ff_hot, 0.724 against 0.736 V at ss_cold, model bench of the CI runs of
+a32da3a and 1ad2b0d). The offset
 sigma grew from 4.89 to 5.54 mV; the restore latch now fires 0.18 ns after the PMOS phase ends
 against 0.29 ns before, which is the likely cause (not shown by a separate run).
 
@@ -164,30 +167,32 @@ Two commands set everything up; each installs the pinned Python packages of
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
 `.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
-a32da3a in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 27.1 minutes
-wall and 153.2 CPU-minutes (148.0 user, 5.2 system), and ended in SIGNOFF PASS for both
-configurations; no single simulation took over 9.7 minutes. CPU-minutes of a bench below are
-the sum of its runs' wall times, each run on one core, from its run folder in that run.
+f155ef4 in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 22.3 minutes
+wall and 124.9 CPU-minutes (122.3 user, 2.6 system), and ended in SIGNOFF PASS for both
+configurations; no single simulation took over 8.1 minutes. The same benches took 27.1 minutes
+and 153.2 CPU-minutes in the run of a32da3a on another machine of 8 cores. CPU-minutes of a
+bench below are the sum of its runs' wall times, each run on one core, from its run folder in
+the run of f155ef4.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| margin | 80 draws | 54.5 | 0.9 |
-| function (co-simulated, every word, both patterns) | 5 corners | 33.5 | 7.3 |
-| access (co-simulated, 18 cycles) | 1 | 9.7 | 9.7 |
-| model_check | 5 corners | 8.5 | 2.1 |
-| model_mc | 5 corners | 8.1 | 1.8 |
-| offset | 200 draws | 5.9 | 0.0 |
-| energy (co-simulated, 37 cycles) | 1 | 5.7 | 5.7 |
-| bump | 5 corners | 4.8 | 1.0 |
-| noise | 5 corners | 3.4 | 0.7 |
-| flow (OpenROAD, two threads) | 1 | 2.0 wall, on two threads | 2.0 |
-| idle | 5 corners | 1.3 | 0.3 |
-| retention (hold and read decks) | 3 | 0.8 | 0.3 |
+| margin | 80 draws | 42.1 | 0.7 |
+| function (co-simulated, every word, both patterns) | 5 corners | 28.5 | 6.2 |
+| access (co-simulated, 18 cycles) | 1 | 8.1 | 8.1 |
+| model_check | 5 corners | 7.7 | 1.9 |
+| model_mc | 5 corners | 6.3 | 1.5 |
+| energy (co-simulated, 37 cycles) | 1 | 4.8 | 4.8 |
+| bump | 5 corners | 4.2 | 0.9 |
+| offset | 200 draws | 4.0 | 0.0 |
+| noise | 5 corners | 2.9 | 0.7 |
+| flow (OpenROAD, two threads) | 1 | 1.6 wall, on two threads | 1.6 |
+| idle | 5 corners | 1.0 | 0.2 |
+| retention (hold and read decks) | 3 | 0.7 | 0.3 |
 | logic (Icarus) | 1 | 0.1 | 0.1 |
-| circuit fault on the offset row, 200 draws | 200 | 5.4 | 0.0 |
-| circuit fault on the model row | 5 corners | 8.2 | 2.2 |
+| circuit fault on the offset row, 200 draws | 200 | 4.3 | 0.0 |
+| circuit fault on the model row, with its mat extraction | 5 corners | 7.4 | 1.8 |
 | logic fault on the sequencer row | 1 | 0.1 | 0.1 |
-| pytest | 349 cases | 1.0 | – |
+| pytest | 349 cases | 0.6 | – |
 
 ## Commands
 
