@@ -45,8 +45,8 @@ stages, and each enable is the window between two of its taps.
 
 Unless a row says otherwise, every figure is from the `.ci/run` of commit a32da3a in a fresh
 clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
-signoff/mat.toml`). The `.ci/run` of commit f155ef4, whose later commits change documents and
-comments only, gave every row the same figure. The source column says what was simulated: "extracted mat" means the drawn
+signoff/mat.toml`). The `.ci/run` of commits f155ef4 and 8bbb80b, whose changes since
+a32da3a are documents and comments only, gave every row the same figure. The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the estimated wire loads of the sense row
 (`top/column.spice`) and of every control net (`top/core.spice`, `cells/row_decoder.spice`), and
@@ -167,32 +167,33 @@ Two commands set everything up; each installs the pinned Python packages of
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
 `.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
-f155ef4 in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 22.3 minutes
-wall and 124.9 CPU-minutes (122.3 user, 2.6 system), and ended in SIGNOFF PASS for both
-configurations; no single simulation took over 8.1 minutes. The same benches took 27.1 minutes
-and 153.2 CPU-minutes in the run of a32da3a on another machine of 8 cores. CPU-minutes of a
-bench below are the sum of its runs' wall times, each run on one core, from its run folder in
-the run of f155ef4.
+8bbb80b in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 27.9 minutes
+wall and 159.5 CPU-minutes (156.4 user, 3.2 system), and ended in SIGNOFF PASS for both
+configurations with the same figures as the run of a32da3a; no single simulation took over
+9.7 minutes. On the same machine the run of f155ef4 (the same benches) took 22.3 minutes and
+124.9 CPU-minutes, and that of a32da3a on another machine 27.1 minutes and 153.2 CPU-minutes.
+CPU-minutes of a bench below are the sum of its runs' wall times, each run on one core, from
+its run folder in the run of 8bbb80b.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| margin | 80 draws | 42.1 | 0.7 |
-| function (co-simulated, every word, both patterns) | 5 corners | 28.5 | 6.2 |
-| access (co-simulated, 18 cycles) | 1 | 8.1 | 8.1 |
-| model_check | 5 corners | 7.7 | 1.9 |
-| model_mc | 5 corners | 6.3 | 1.5 |
-| energy (co-simulated, 37 cycles) | 1 | 4.8 | 4.8 |
-| bump | 5 corners | 4.2 | 0.9 |
-| offset | 200 draws | 4.0 | 0.0 |
-| noise | 5 corners | 2.9 | 0.7 |
-| flow (OpenROAD, two threads) | 1 | 1.6 wall, on two threads | 1.6 |
-| idle | 5 corners | 1.0 | 0.2 |
-| retention (hold and read decks) | 3 | 0.7 | 0.3 |
+| margin | 80 draws | 54.0 | 0.9 |
+| function (co-simulated, every word, both patterns) | 5 corners | 39.3 | 8.3 |
+| access (co-simulated, 18 cycles) | 1 | 9.7 | 9.7 |
+| model_check | 5 corners | 8.9 | 1.9 |
+| model_mc | 5 corners | 7.6 | 1.8 |
+| energy (co-simulated, 37 cycles) | 1 | 5.6 | 5.6 |
+| offset | 200 draws | 5.3 | 0.0 |
+| bump | 5 corners | 5.1 | 1.2 |
+| noise | 5 corners | 3.4 | 0.8 |
+| flow (OpenROAD, two threads) | 1 | 1.8 wall, on two threads | 1.8 |
+| idle | 5 corners | 1.4 | 0.3 |
+| retention (hold and read decks) | 3 | 0.8 | 0.3 |
 | logic (Icarus) | 1 | 0.1 | 0.1 |
-| circuit fault on the offset row, 200 draws | 200 | 4.3 | 0.0 |
-| circuit fault on the model row, with its mat extraction | 5 corners | 7.4 | 1.8 |
+| circuit fault on the offset row, 200 draws | 200 | 6.1 | 0.0 |
+| circuit fault on the model row, with its mat extraction | 5 corners | 8.8 | 2.2 |
 | logic fault on the sequencer row | 1 | 0.1 | 0.1 |
-| pytest | 349 cases | 0.6 | – |
+| pytest | 349 cases | 0.9 | – |
 
 ## Commands
 
