@@ -170,8 +170,8 @@ Two commands set everything up; each installs the pinned Python packages of
 8bbb80b in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 27.9 minutes
 wall and 159.5 CPU-minutes (156.4 user, 3.2 system), and ended in SIGNOFF PASS for both
 configurations with the same figures as the run of a32da3a; no single simulation took over
-9.7 minutes. On the same machine the run of f155ef4 (the same benches) took 22.3 minutes and
-124.9 CPU-minutes, and that of a32da3a on another machine 27.1 minutes and 153.2 CPU-minutes.
+9.7 minutes. The run of f155ef4 (the same benches, in the same session) took 22.3 minutes and
+124.9 CPU-minutes; that of a32da3a, in an earlier session, 27.1 minutes and 153.2 CPU-minutes.
 CPU-minutes of a bench below are the sum of its runs' wall times, each run on one core, from
 its run folder in the run of 8bbb80b.
 
