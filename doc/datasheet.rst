@@ -317,16 +317,17 @@ read or a refresh, the restored line sits near VDD - Vt and the other near 0 V, 
 settles above 0.45 V where the restored 1 is high (ff, 85 C) and VBLP must sink the difference,
 and below it where the 1 is low (ss, -40 C) and VBLP must source it. The precharge ties each
 column to VBLP at the middle node of its equalizer, so the lines share first and VBLP sees only
-what is left. A source for VBLP must sink and source at least the following, per operation
-every 10 ns; the mean is the charge over one read's cycle divided by 10 ns, the peak is the
-largest value at the record's time points (``idle`` bench, one read of row 0, the CI run of commit a32da3a on 2026-12-21, extracted
-mat).
+what is left. The table gives the current of one read of row 0, started from the operating
+point (``idle`` bench, the CI run of commit a32da3a on 2026-12-21, extracted mat). The mean is
+the charge over that read's 10 ns cycle divided by 10 ns, and the peak is the largest value at
+the record's time points. A write draws more from VBLP than any figure in the table, and
+writes are not characterised, so the table is not a rating for a VBLP source.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 20 20
 
-   * - corner
+   * - corner (one read of row 0)
      - sunk, mean
      - sourced, mean
      - sunk, peak
@@ -357,8 +358,8 @@ mat).
      - 52 uA
      - 153 uA
 
-The worst sink is 28.8 uA mean (339 uA peak) at ff_hot, the worst source 7.0 uA mean at fs
-and 231 uA peak at sf. Before the tie moved
+On this read the worst sink is 28.8 uA mean (339 uA peak) at ff_hot, the worst source 7.0 uA
+mean at fs and 231 uA peak at sf. Before the tie moved
 to the equalizer's middle node the same bench gave 38.3 uA sunk at ff_hot and 12.3 uA sourced
 at sf (one run on commit 51c89c4).
 

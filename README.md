@@ -112,8 +112,10 @@ a32da3a and 1ad2b0d). The offset
 sigma grew from 4.89 to 5.54 mV; the restore latch now fires 0.18 ns after the PMOS phase ends
 against 0.29 ns before, which is the likely cause (not shown by a separate run).
 
-VBLP must sink up to 28.8 uA and source up to 7.0 uA at one operation every 10 ns (ff_hot and
-fs, idle bench), with peaks of 339 and 231 uA (`doc/datasheet.rst`, Supplies).
+For one read of row 0 started from the operating point, VBLP sinks up to 28.8 uA (ff_hot) and
+sources up to 7.0 uA (fs), each the mean over that read's 10 ns cycle, with peaks of 339 and
+231 uA (idle bench, `doc/datasheet.rst`, Supplies). A write draws more from VBLP than any of
+these figures, and writes are not characterised, so they do not size a VBLP source.
 
 The model row compares the behavioural model, on parameters that the model bench measures from
 the blocks at that corner, with a transistor read of a 1 and a 0 written into the same column
