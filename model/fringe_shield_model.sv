@@ -210,6 +210,14 @@ module fringe_shield_core #(
         draw_offsets();
     endfunction
 
+    // a level held in one cell as if restored now, for benches that read levels no write leaves
+    function automatic void place(input int row, input int column, input real level);
+        restored[row][column] = level;
+        restored_at[row][column] = $realtime;
+        restored_vdd[row][column] = vdd;
+        stored_high[row][column] = level > vblp;
+    endfunction
+
     function automatic void restore(input int row, input int column, input logic high);
         restored[row][column] = written(high);
         restored_at[row][column] = $realtime;

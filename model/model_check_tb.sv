@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
-// a 1 and a 0 written into column 7, held and read at the transistor compare deck's cycle timing
+// a 1 and a 0 written into column 7, held and read at the transistor compare deck's cycle timing; then the levels
+// given as +levelCOLUMN=VOLTS placed in row 2 and read
 module model_check_tb;
 
     localparam real PERIOD = 10.0;
     localparam int COLUMN = 7;
+    localparam int COLUMNS_ALL = 16;
+    localparam logic [3:0] LEVEL_ROW = 4'd2;
 
     real         VDD;
     logic        CLK = 0, RST_N = 0, CS = 0, WE = 0, REF = 0;
@@ -33,7 +36,23 @@ module model_check_tb;
                  1.0e3 * dut.core.last_ideal[COLUMN], DOUT[COLUMN]);
     endtask
 
+    real level[COLUMNS_ALL];
+    bit  placed[COLUMNS_ALL];
+
+    task automatic show_levels();
+        #(PERIOD - 1.0);
+        for (int column = 0; column < COLUMNS_ALL; column++)
+            if (placed[column])
+                $display("model_level column=%0d level_v=%.6f dv_mv=%.4f", column, dut.core.last_level[column],
+                         1.0e3 * dut.core.last_signal[column]);
+    endtask
+
     initial begin
+        for (int column = 0; column < COLUMNS_ALL; column++) begin
+            real value;
+            placed[column] = $value$plusargs($sformatf("level%0d=%%f", column), value);
+            level[column] = value;
+        end
         if (!$value$plusargs("vdd=%f", VDD))
             $fatal(1, "model_check_tb: no +vdd=VOLTS");
         repeat (2) @(negedge CLK);
@@ -49,6 +68,13 @@ module model_check_tb;
         @(posedge CLK) fork show(1); join_none
         operation(1'b0, 4'd1, 16'h0000);
         @(posedge CLK) fork show(0); join_none
+
+        // the placed levels, read as the transistor check read reads them
+        for (int column = 0; column < COLUMNS_ALL; column++)
+            if (placed[column])
+                dut.core.place(LEVEL_ROW, column, level[column]);
+        operation(1'b0, LEVEL_ROW, 16'h0000);
+        @(posedge CLK) fork show_levels(); join_none
         @(negedge CLK) CS = 0;
         #(2 * PERIOD) $finish;
     end

@@ -1,7 +1,9 @@
 """The behavioural model's parameters measured from the blocks at one corner, the model run on them in Icarus, and
 its read signal compared with a transistor read of a written cell, as a signoff command bench.
 
-Prints err_mv, the larger |model - transistor| read signal of a written 1 and a written 0 in column 7, in mV.
+Prints err_mv, the largest |model - transistor| read signal, in mV, over a written 1 and a written 0 in column 7 and
+over the check read's stored levels, which are not points of the model's table: two between the written 0 and vblp
+and six between vblp and the written 1.
 """
 
 import math
@@ -48,6 +50,14 @@ LOWEST_SUPPLY = 1.62
 TABLE_LEVELS = ("written0", "zero", "low", "vblp", "written", "bumped")
 TABLE_COLUMNS = {"written0": 5, "zero": 10, "low": 9, "vblp": 11, "written": VICTIM, "bumped": 12}
 LATCH_NODES = ("sp", "sn", "sr")
+
+# check reads: one read of row 0 from a settled precharge, as the table read, each live column holding a level
+# that is no table point; the model reads the same levels and the row's figure is its largest error over them.
+# Between the written 0 and vblp, volts midway between the table's points at 0 V, LOW_LEVEL and vblp; between vblp
+# and the written 1, fractions of the way from vblp to the written 1. Column 5 holds a 0 and column 7 a 1, as in
+# the table read, whose DOUT latches start at the other level.
+CHECK_ZERO = {5: 0.1, 6: 0.325}
+CHECK_ONE = {7: 0.15, 8: 0.25, 9: 0.45, 10: 0.55, 11: 0.75, 12: 0.85}
 MERGE = 0.02
 LOW_LEVEL = 0.2
 BUMP_FRACTION = 0.1
@@ -194,6 +204,9 @@ def parameter_text(parameters, corner, temperature, mat="extracted"):
 # model runs
 
 MODEL_LINE = re.compile(r"model_check data=([01]) level_v=(\S+) dv_mv=(\S+) ideal_mv=(\S+) dout=([01xz])")
+LEVEL_LINE = re.compile(r"model_level column=(\d+) level_v=(\S+) dv_mv=(\S+)")
+# the model's cell leaks for about a cycle between its placing and the read
+LEVEL_TOLERANCE = 1e-4
 
 
 def model_reads(text):
@@ -215,6 +228,33 @@ def model_reads(text):
         reads[data] = (level, signal, ideal, found[5])
     if missing := [str(data) for data in (1, 0) if data not in reads]:
         raise MeasureError(f"the model bench printed no read of a {' or a '.join(missing)}")
+    return reads
+
+
+def level_reads(text, placed):
+    """{column: dv V} of the model bench's reads of the levels placed ({column: V}), one line for each column."""
+    reads = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("model_level "):
+            continue
+        found = LEVEL_LINE.fullmatch(line.strip())
+        if not found:
+            raise MeasureError(f"model bench line {number}: garbled: '{line.strip()}'")
+        column = int(found[1])
+        if column not in placed:
+            raise MeasureError(f"model bench line {number}: column {column} holds no placed level")
+        if column in reads:
+            raise MeasureError(f"model bench line {number}: a second read of column {column}")
+        try:
+            level, signal = float(found[2]), float(found[3]) / 1e3
+        except ValueError:
+            raise MeasureError(f"model bench line {number}: not a number in '{line.strip()}'") from None
+        if abs(level - placed[column]) > LEVEL_TOLERANCE:
+            raise MeasureError(f"model bench line {number}: column {column} read {level:.6f} V, placed at "
+                               f"{placed[column]:.6f} V")
+        reads[column] = signal
+    if missing := sorted(set(placed) - set(reads)):
+        raise MeasureError(f"the model bench printed no read of column {', '.join(map(str, missing))}")
     return reads
 
 
@@ -343,15 +383,17 @@ def latch_state(table):
     return {node: value_at(table["time"], table[f"v({node})"], at) for column in LIVE for node in latch_nodes(column)}
 
 
-def table_deck(header, netlist, vdd, vblp, levels, latches, flat):
-    """One read of row 0 from a settled precharge, each measured column holding one table level, with the latches'
-    floating nodes where the compare deck's cycles left them (latches)."""
+def table_deck(header, netlist, vdd, vblp, stored, latches, flat, name="table"):
+    """One read of row 0 from a settled precharge, each column of stored ({column: V}) holding its level, with the
+    latches' floating nodes where the compare deck's cycles left them (latches). The table read and the check read
+    are this deck with their own levels."""
     cycle_list = [stimulus.Cycle({}, "reset"), stimulus.Cycle({}, "read", 0), stimulus.Cycle({}, "idle")]
-    stored = {TABLE_COLUMNS[name]: levels[name] for name in TABLE_LEVELS}
     zero, one = TABLE_COLUMNS["written0"], TABLE_COLUMNS["written"]
+    if not stored.get(zero, vblp) < vblp < stored.get(one, vblp):
+        raise MeasureError(f"{name} deck: column {zero} must hold a level below vblp and column {one} one above it")
     probes = ["v(vdd)", "v(saep_n)", "v(wlt0)", f"v(dout{zero})", f"v(dout{one})"]
     probes += [f"v(xarr.{line}{column})" for column in sorted(stored) for line in ("bt", "bb")]
-    lines = harness("* model table: reads of stored levels from a settled precharge, written by scripts/model_check.py",
+    lines = harness(f"* model {name}: reads of stored levels from a settled precharge, written by scripts/model_check.py",
                     header, netlist, cycle_list, vdd)
     lines += ["", "* stored levels", "* the columns between hold vblp, so they give no signal",
               *[f".ic v({storage(0, column, flat)})={stored.get(column, vblp):.6f}" for column in range(COLUMNS)],
@@ -362,8 +404,13 @@ def table_deck(header, netlist, vdd, vblp, levels, latches, flat):
               "", "* output latches", "* each DOUT starts at the other level, so both reads switch it",
               f".ic v(xarr.xc{zero}.xrails.xio.x)=0 v(dout{zero})={{vdd}}",
               f".ic v(xarr.xc{one}.xrails.xio.x)={{vdd}} v(dout{one})=0"]
-    lines += control(probes, f"tran {STEP} {spice_time((edge(1) + windows(vdd)[1]) * 1e-9)} 0 {STEP}", "table.dat")
+    lines += control(probes, f"tran {STEP} {spice_time((edge(1) + windows(vdd)[1]) * 1e-9)} 0 {STEP}", f"{name}.dat")
     return "\n".join(lines) + "\n"
+
+
+def check_levels(vblp, vw1):
+    """{column: stored level} of the check read."""
+    return {**CHECK_ZERO, **{column: vblp + fraction * (vw1 - vblp) for column, fraction in CHECK_ONE.items()}}
 
 
 def leak_levels(vdd):
@@ -707,17 +754,31 @@ def chord(charges):
     return (end - start) / (last - first)
 
 
-def table_figures(table, vdd, names=TABLE_LEVELS):
-    """({name: BT - BB at the sensing instant}, CLK to DOUT in s, the slower data's) of the table read."""
+def vector(table, name, deck):
+    if name not in table:
+        raise MeasureError(f"{deck}: the record has no {name}")
+    return table[name]
+
+
+def column_signals(table, vdd, columns, deck):
+    """{column: BT - BB at the sensing instant} of a read from the table deck."""
     sense, access = windows(vdd)
-    complete("table", table, (edge(1) + access) * 1e-9)
-    times, strobe = table["time"], table["v(saep_n)"]
+    complete(deck, table, (edge(1) + access) * 1e-9)
+    times, strobe = table["time"], vector(table, "v(saep_n)", deck)
     start, stop = edge(1) * 1e-9, (edge(1) + sense) * 1e-9
     signals = {}
-    for name in names:
-        column = TABLE_COLUMNS[name]
-        split = [top - bottom for top, bottom in zip(table[f"v(xarr.bt{column})"], table[f"v(xarr.bb{column})"])]
-        signals[name] = sensing_signal(times, split, strobe, vdd, start, stop)[1]
+    for column in columns:
+        split = [top - bottom for top, bottom in zip(vector(table, f"v(xarr.bt{column})", deck),
+                                                     vector(table, f"v(xarr.bb{column})", deck))]
+        signals[column] = sensing_signal(times, split, strobe, vdd, start, stop)[1]
+    return signals
+
+
+def table_figures(table, vdd, names=TABLE_LEVELS):
+    """({name: BT - BB at the sensing instant}, CLK to DOUT in s, the slower data's) of the table read."""
+    by_column = column_signals(table, vdd, [TABLE_COLUMNS[name] for name in names], "table")
+    signals = {name: by_column[TABLE_COLUMNS[name]] for name in names}
+    times, start = table["time"], edge(1) * 1e-9
     rise = crossing(times, table[f"v(dout{TABLE_COLUMNS['written']})"], vdd / 2, falling=False, after=start)
     fall = crossing(times, table[f"v(dout{TABLE_COLUMNS['written0']})"], vdd / 2, falling=True, after=start)
     return signals, max(rise, fall) - start
@@ -735,7 +796,8 @@ def signal_table(levels, signals):
 
 
 def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
-    """(parameters, {data: transistor BT - BB} or None), from the decks of this bench at one corner."""
+    """(parameters, reads) from the decks of this bench at one corner; reads is ({data: transistor BT - BB} of the
+    written cells, {column: (stored level, transistor BT - BB)} of the check read), or None without compare."""
     flat = flat_names(netlist)
     spice_init(directory)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -755,8 +817,14 @@ def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
         levels = {"written0": vw0, "zero": 0.0, "low": LOW_LEVEL, "vblp": vblp, "written": vw1,
                   "bumped": vw1 + k_plate1 * BUMP_FRACTION * vdd}
         steps = [vw0, vblp, vw1]
+        stored = {TABLE_COLUMNS[name]: levels[name] for name in TABLE_LEVELS}
         table = pool.submit(run_deck, directory, "table",
-                            table_deck(header, netlist, vdd, vblp, levels, latch_state(record), flat), ["table.dat"])
+                            table_deck(header, netlist, vdd, vblp, stored, latch_state(record), flat), ["table.dat"])
+        if compare:
+            check_stored = check_levels(vblp, vw1)
+            check = pool.submit(run_deck, directory, "check",
+                                table_deck(header, netlist, vdd, vblp, check_stored, latch_state(record), flat, "check"),
+                                ["check.dat"])
         written = pool.submit(run_deck, directory, "written", written_deck(header, netlist, write_waveforms(record, flat),
                                                                             flat), ["written.dat"])
         capacitance = pool.submit(run_deck, directory, "capacitance",
@@ -766,7 +834,11 @@ def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
         spread = written_spread(written.result()[1]["written.dat"], vdd, flat)
         line, coupling, charges = capacitances(capacitance.result()[1]["capacitance.dat"], vdd, steps)
         signals, access = table_figures(table.result()[1]["table.dat"], vdd)
-        reads = transistor_reads(record, vdd) if compare else None
+        reads = None
+        if compare:
+            signals_at = column_signals(check.result()[1]["check.dat"], vdd, sorted(check_stored), "check")
+            reads = (transistor_reads(record, vdd),
+                     {column: (check_stored[column], signals_at[column]) for column in sorted(check_stored)})
 
     cell = chord(charges)
     report = [f"written 1 {vw1:.4f} V, written 0 {vw0:.4f} V (compare deck); with mismatch "
@@ -797,10 +869,14 @@ def mat_source(netlist):
     return "extracted" if flat_names(netlist) else "schematic"
 
 
-def compare_model(directory, parameter_file, vdd):
-    """{data: (level, dv, ideal, dout)} of the model bench's reads."""
-    return model_reads(run_icarus(directory, "model_check_tb", CHECK_BENCH,
-                                  [f"+model_parameters={parameter_file}", f"+vdd={vdd:g}"]))
+def compare_model(directory, parameter_file, vdd, placed=None):
+    """({data: (level, dv, ideal, dout)} of the model bench's reads of its written cells, {column: dv} of its reads
+    of the levels placed in row 2 ({column: V}))."""
+    placed = placed or {}
+    text = run_icarus(directory, "model_check_tb", CHECK_BENCH,
+                      [f"+model_parameters={parameter_file}", f"+vdd={vdd:g}",
+                       *[f"+level{column}={level:.6f}" for column, level in sorted(placed.items())]])
+    return model_reads(text), level_reads(text, {column: round(level, 6) for column, level in placed.items()})
 
 
 def environment():
@@ -827,7 +903,9 @@ def main():
         finally:
             print(f"model_check: ngspice cpu {spice_cpu():.1f} s", file=sys.stderr)
         parameter_file.write_text(parameter_text(parameters, corner, temperature, mat_source(netlist)))
-        model = compare_model(directory, parameter_file, vdd)
+        written, checked = transistor
+        model, model_levels = compare_model(directory, parameter_file, vdd,
+                                            {column: level for column, (level, _) in checked.items()})
     except MeasureError as error:
         sys.exit(f"model_check: {error}")
 
@@ -837,10 +915,18 @@ def main():
         if dout != str(data):
             sys.exit(f"model_check: the model read a stored {data} as {dout}")
         print(f"model{data}_mv = {signal * 1e3:.3f}")
-        print(f"transistor{data}_mv = {transistor[data] * 1e3:.3f}")
+        print(f"transistor{data}_mv = {written[data] * 1e3:.3f}")
         print(f"ideal{data}_mv = {ideal * 1e3:.3f}")
-        errors.append(abs(signal - transistor[data]))
-    print(f"err_mv = {max(errors) * 1e3:.3f}")
+        errors.append(abs(signal - written[data]))
+    level_errors = []
+    for column, (level, signal) in checked.items():
+        error = model_levels[column] - signal
+        print(f"model_check: check read, column {column} at {level:.4f} V: model {model_levels[column] * 1e3:.2f} mV, "
+              f"transistors {signal * 1e3:.2f} mV, model - transistors {error * 1e3:+.2f} mV", file=sys.stderr)
+        level_errors.append(abs(error))
+    print(f"written_err_mv = {max(errors) * 1e3:.3f}")
+    print(f"level_err_mv = {max(level_errors) * 1e3:.3f}")
+    print(f"err_mv = {max(errors + level_errors) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

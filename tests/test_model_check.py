@@ -130,6 +130,47 @@ def test_zero_point_goes_when_the_written_0_is_near_it():
     assert len(model_check.signal_table(levels, signals)) == 6
 
 
+# check deck
+
+def test_check_levels_are_no_table_points():
+    levels = model_check.check_levels(0.45, 1.05)
+    assert sorted(levels) == list(model_check.LIVE)
+    assert levels[5] == pytest.approx(0.1) and levels[6] == pytest.approx(0.325)
+    assert [levels[column] for column in range(7, 13)] == pytest.approx([0.54, 0.6, 0.72, 0.78, 0.9, 0.96])
+    assert sum(0.0 < level < 0.45 for level in levels.values()) >= 2
+    assert sum(0.45 < level < 1.05 for level in levels.values()) >= 3
+
+
+def test_check_signals_at_the_sensing_instant():
+    expected = {5: -0.140, 6: -0.045, 7: 0.040, 8: 0.062, 9: 0.104, 10: 0.123, 11: 0.159, 12: 0.174}
+    signals = model_check.column_signals(record("check.dat"), VDD, sorted(expected), "check")
+    assert signals == pytest.approx(expected, abs=1e-9)
+
+
+def test_check_record_without_a_column_fails():
+    table = record("check.dat")
+    del table["v(xarr.bb9)"]
+    with pytest.raises(MeasureError, match=r"check: the record has no v\(xarr.bb9\)"):
+        model_check.column_signals(table, VDD, model_check.LIVE, "check")
+
+
+def test_check_record_that_stops_early_fails():
+    table = {name: values[:-4] for name, values in record("check.dat").items()}
+    with pytest.raises(MeasureError, match="transient ended"):
+        model_check.column_signals(table, VDD, model_check.LIVE, "check")
+
+
+def test_check_deck_holds_each_level():
+    latches = {node: 0.5 for column in model_check.LIVE for node in model_check.latch_nodes(column)}
+    levels = model_check.check_levels(0.45, 1.05)
+    deck = model_check.table_deck("header.spice", "mat.spice", VDD, 0.45, levels, latches, True, "check")
+    assert ".ic v(xarr.xmt.xc0_9_sn)=0.720000" in deck
+    assert ".ic v(xarr.xmt.xc0_3_sn)=0.450000" in deck
+    assert "wrdata check.dat" in deck
+    with pytest.raises(MeasureError, match="must hold a level below vblp"):
+        model_check.table_deck("header.spice", "mat.spice", VDD, 0.45, {**levels, 5: 0.6}, latches, True, "check")
+
+
 # bank
 
 def test_offsets_from_a_bisection_log():
@@ -218,10 +259,34 @@ def test_broken_model_output_fails(text, message):
 
 def test_model_bench_reads_its_table(tmp_path):
     # a table of straight lines, so the signals at the written levels are known; leakage is zero
-    reads = model_check.compare_model(tmp_path, CASES / "parameters.txt", 1.8)
+    reads, levels = model_check.compare_model(tmp_path, CASES / "parameters.txt", 1.8)
+    assert levels == {}
     assert reads[1][:3] == pytest.approx((1.0, 0.25, 0.55 / 2.0), abs=1e-6)
     assert reads[0][:3] == pytest.approx((-0.05, -0.25, -0.5 / 2.0), abs=1e-6)
     assert (reads[1][3], reads[0][3]) == ("1", "0")
+
+
+def test_model_bench_reads_levels_between_its_table_points(tmp_path):
+    # the same straight-line table: -0.125 V at 0.2 V, 0.25 / 0.55 * 0.25 V at 0.7 V, 0.275 V at 1.1 V
+    _, levels = model_check.compare_model(tmp_path, CASES / "parameters.txt", 1.8, {5: 0.2, 7: 0.7, 12: 1.1})
+    assert levels == pytest.approx({5: -0.125, 7: 0.25 * 0.25 / 0.55, 12: 0.275}, abs=1e-6)
+
+
+def test_level_reads_are_parsed():
+    text = "model_level column=5 level_v=0.100000 dv_mv=-141.3300\nmodel_level column=7 level_v=0.7 dv_mv=91.4\n"
+    assert model_check.level_reads(text, {5: 0.1, 7: 0.7}) == pytest.approx({5: -0.14133, 7: 0.0914})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("model_level column=5 level_v=0.1 dv_mv=-141.3\n", "no read of column 7"),
+    ("model_level column=5 level_v=0.1 dv_mv=-141.3\nmodel_level column=7 level_v=0.7\n", "garbled"),
+    ("model_level column=5 level_v=0.1 dv_mv=-141.3\nmodel_level column=7 level_v=0.7 dv_mv=9o.1\n", "not a number"),
+    ("model_level column=5 level_v=0.1 dv_mv=-141.3\nmodel_level column=5 level_v=0.1 dv_mv=-141.3\n", "second read"),
+    ("model_level column=5 level_v=0.1 dv_mv=-141.3\nmodel_level column=7 level_v=0.69 dv_mv=90\n", "placed at"),
+    ("model_level column=6 level_v=0.1 dv_mv=-141.3\n", "holds no placed level")])
+def test_broken_level_reads_fail(text, message):
+    with pytest.raises(MeasureError, match=message):
+        model_check.level_reads(text, {5: 0.1, 7: 0.7})
 
 
 def test_monte_carlo_count_is_read():

@@ -143,6 +143,22 @@ def table():
     record("table.dat", columns, times)
 
 
+CHECK_SIGNALS = {5: -0.140, 6: -0.045, 7: 0.040, 8: 0.062, 9: 0.104, 10: 0.123, 11: 0.159, 12: 0.174}
+
+
+def check():
+    # the table read's waveforms with the check read's eight columns: each column's bt - bb reaches its signal
+    # when saep_n falls through 0.9 V at 3.05 ns
+    saep = strobe([1.0])
+    columns = {"v(vdd)": pwl([(0, VDD)]), "v(saep_n)": pwl(saep), "v(wlt0)": pwl([(0, 0), (2.4, 0), (2.5, VDD)])}
+    for column in sorted(CHECK_SIGNALS):
+        signal = CHECK_SIGNALS[column]
+        columns[f"v(xarr.bt{column})"] = pwl([(0, 0.45), (2.5, 0.45), (3.05, 0.45 + 0.75 * signal), (6.5, 0.45)])
+        columns[f"v(xarr.bb{column})"] = pwl([(0, 0.45), (2.5, 0.45), (3.05, 0.45 - 0.25 * signal), (6.5, 0.45)])
+    times = breakpoints([saep, [(2.4, 0), (2.5, 0), (3.05, 0)]], 6.5 * NS, 0.25 * NS)
+    record("check.dat", columns, times)
+
+
 def bank():
     # bisection brackets of 4 mV inside +/-32 mV: instance k in bracket 5 + k % 4, so its offset is
     # -10 + 4 (k % 4) mV
@@ -166,6 +182,7 @@ def main():
     hold()
     capacitance()
     table()
+    check()
     bank()
     broken()
 
