@@ -459,7 +459,8 @@ offset and each write's spread, and ``+model_verbose`` prints every column of ev
        ``k_plate1`` or ``k_plate0`` times the change of VDD since the restore
    * - read signal
      - BT - BB at the sensing instant (``saep_n`` falling) for a top-mat cell, interpolated in
-       a table at the written 0, 0 V, 0.2 V, VBLP, the written 1 and the bumped 1 (``dv``); the
+       a table at the written 0, 0 V, 0.2 V, VBLP, a third and two thirds of the way from VBLP
+       to the written 1, the written 1 and the bumped 1 (``dv``); the
        ideal sharing (Vs - VBLP)/(1 + Cb/Cs) with ``cb_cs`` is printed beside it, because one
        ratio cannot fit both data: the storage gate leaves inversion near the written 1, and a
        stored 1 has shared only part of its charge by the sensing instant
@@ -475,13 +476,16 @@ The model bench (``scripts/model_check.py``, ``make model-check CORNER=...``) me
 parameter from the blocks at the corner it runs at, through the sign-off header and netlist:
 the written levels and their spread (a write cycle of the core's control with the column
 slices, then 256 cells with mismatch replaying it), the read-signal table (one read of cells
-set to the six levels from a settled precharge, with the latches' common sources where a
-cycle leaves them), the leakage table and ``k_plate`` (the mat alone, 16 stored levels and a
+set to the eight levels from a settled precharge, with the latches' common sources where a
+cycle leaves them; the 0 V point goes where the written 0 lies within 20 mV of it), the leakage table and ``k_plate`` (the mat alone, 16 stored levels and a
 10 % supply step), Cb, Cs and ``cc_cb`` (a charge staircase), and ``mu_os`` and ``sigma_os``
 (a bank of 32 sense amplifiers in one deck with mismatch switched on, each found by
 bisection to 4 mV and the sigma corrected for that bracket). It then runs the model on these
-parameters and compares it with a transistor read of a 1 and a 0 written into the same column
-at cycle timing. The row takes the larger error of the two data.
+parameters and compares it with transistor reads of two kinds: a 1 and a 0 written into the
+same column at cycle timing, and a check read, the table's read with eight other levels, none
+a table point (0.1 and 0.325 V, and 0.15, 0.25, 0.45, 0.55, 0.75 and 0.85 of the way from VBLP
+to the written 1), which the model's bench places in row 2 and reads. The row takes the largest
+error over the written cells and the check levels.
 
 .. list-table:: Model bench, the CI run of commit a32da3a on 2026-12-21 (extracted mat, schematic blocks)
    :header-rows: 1

@@ -300,6 +300,12 @@ charge sharing against the sensing instant.
      - The idle bench prints VBLP's mean sunk and sourced current over the read's cycle and
        their peaks at every corner; the datasheet's Supplies section gives the worst of each.
      - ``idle`` bench at every corner (the CI run of commit a32da3a on 2026-12-21); ``tests/test_idle_current.py``.
+   * - D9
+     - The model row compared only the table's own points; a held 1 between VBLP and the
+       written 1 read 12.6 mV low at ff_hot.
+     - serious
+     - Table points at a third and two thirds of that span.
+     - ``model`` row, eight check levels.
 
 Review of the plan beyond the specification
 -------------------------------------------

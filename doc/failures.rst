@@ -335,3 +335,14 @@ Precharge halves too weak in one mismatch draw
    a margin of 28.9 mV, the unequalized reference column counted as 80 mV of noise. Fix: the
    halves are lvt; the same draw then finds its operating point without the shunt and reads
    103.8 mV (one run of that draw's deck outside CI).
+
+Model read signal between table points
+   The model row compared the model only with reads of the written levels, which are points
+   of its own read table, and the table had no point between VBLP and the written 1. A check
+   read of eight levels that are no table points (``signoff sim`` of ``model_check`` at
+   ff_hot, commit 4b0bb70) read a held 1 up to 12.60 mV low: 110.72 mV against the
+   transistors' 123.32 mV at 0.787 V. Cause: over that 0.61 V span the transistor signal's
+   slope falls from about 385 to 253 mV/V, and the model drew one straight line across it.
+   Fix, the first attempt: table points at a third and two thirds of the way from VBLP to the
+   written 1. The largest check-read error became 1.63 mV at ff_hot and at most 2.03 mV at
+   any corner (one ``signoff sim`` run a corner, on the code of the commit after 4b0bb70).

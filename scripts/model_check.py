@@ -1,5 +1,6 @@
 """The behavioural model's parameters measured from the blocks at one corner, the model run on them in Icarus, and
-its read signal compared with a transistor read of a written cell, as a signoff command bench.
+its read signal compared with transistor reads of written cells and of stored levels between the model's table
+points, as a signoff command bench.
 
 Prints err_mv, the largest |model - transistor| read signal, in mV, over a written 1 and a written 0 in column 7 and
 over the check read's stored levels, which are not points of the model's table: two between the written 0 and vblp
@@ -46,9 +47,13 @@ ACCESS_STOP_NS = 5.5
 # below the lowest supply of the specification's corners the timer is slower, so every window runs to the next edge
 LOWEST_SUPPLY = 1.62
 
-# table reads: stored level of each measured column of row 0
-TABLE_LEVELS = ("written0", "zero", "low", "vblp", "written", "bumped")
-TABLE_COLUMNS = {"written0": 5, "zero": 10, "low": 9, "vblp": 11, "written": VICTIM, "bumped": 12}
+# table reads: stored level of each measured column of row 0. Between vblp and the written 1 the signal is not
+# straight in the level (at ff_hot its slope falls from about 385 to 253 mV/V), so points lie there on a fixed grid,
+# GRID of the way from vblp to the written 1.
+TABLE_LEVELS = ("written0", "zero", "low", "vblp", "third", "two_thirds", "written", "bumped")
+TABLE_COLUMNS = {"written0": 5, "third": 6, "zero": 10, "low": 9, "vblp": 11, "two_thirds": 8, "written": VICTIM,
+                 "bumped": 12}
+GRID = {"third": 1 / 3, "two_thirds": 2 / 3}
 LATCH_NODES = ("sp", "sn", "sr")
 
 # check reads: one read of row 0 from a settled precharge, as the table read, each live column holding a level
@@ -815,7 +820,8 @@ def parameters_from_blocks(directory, header, netlist, vdd, vblp, compare=True):
         k_plate1 = interpolate(vw1, gain_levels, gain_values)
         k_plate0 = interpolate(vw0, gain_levels, gain_values, reach=0.05)
         levels = {"written0": vw0, "zero": 0.0, "low": LOW_LEVEL, "vblp": vblp, "written": vw1,
-                  "bumped": vw1 + k_plate1 * BUMP_FRACTION * vdd}
+                  "bumped": vw1 + k_plate1 * BUMP_FRACTION * vdd,
+                  **{name: vblp + fraction * (vw1 - vblp) for name, fraction in GRID.items()}}
         steps = [vw0, vblp, vw1]
         stored = {TABLE_COLUMNS[name]: levels[name] for name in TABLE_LEVELS}
         table = pool.submit(run_deck, directory, "table",

@@ -116,18 +116,20 @@ def test_charge_of_a_triangle():
 
 def test_table_signals_and_access():
     signals, access = model_check.table_figures(record("table.dat"), VDD)
-    expected = {"written0": -0.200, "zero": -0.190, "low": -0.100, "vblp": 0.004, "written": 0.150, "bumped": 0.160}
+    expected = {"written0": -0.200, "zero": -0.190, "low": -0.100, "vblp": 0.004, "third": 0.060, "two_thirds": 0.110,
+                "written": 0.150, "bumped": 0.160}
     assert signals == pytest.approx(expected, abs=1e-9)
     assert access == pytest.approx(3.2e-9, abs=1e-15)
 
 
 def test_zero_point_goes_when_the_written_0_is_near_it():
-    levels = {"written0": -0.005, "zero": 0.0, "low": 0.2, "vblp": 0.45, "written": 0.9, "bumped": 1.0}
+    levels = {"written0": -0.005, "zero": 0.0, "low": 0.2, "vblp": 0.45, "third": 0.6, "two_thirds": 0.75,
+              "written": 0.9, "bumped": 1.0}
     signals = {name: index / 10 for index, name in enumerate(model_check.TABLE_LEVELS)}
     table = model_check.signal_table(levels, signals)
-    assert [level for level, _ in table] == [-0.005, 0.2, 0.45, 0.9, 1.0]
+    assert [level for level, _ in table] == [-0.005, 0.2, 0.45, 0.6, 0.75, 0.9, 1.0]
     levels["written0"] = -0.04
-    assert len(model_check.signal_table(levels, signals)) == 6
+    assert len(model_check.signal_table(levels, signals)) == 8
 
 
 # check deck

@@ -125,7 +125,7 @@ def capacitance():
     record("capacitance.dat", columns, sorted(times))
 
 
-TABLE_SIGNALS = {5: -0.200, 10: -0.190, 9: -0.100, 11: 0.004, 7: 0.150, 12: 0.160}
+TABLE_SIGNALS = {5: -0.200, 10: -0.190, 9: -0.100, 11: 0.004, 6: 0.060, 8: 0.110, 7: 0.150, 12: 0.160}
 
 
 def table():

@@ -119,9 +119,11 @@ these figures, and writes are not characterised, so they do not size a VBLP sour
 
 The model row compares the behavioural model, on parameters that the model bench measures from
 the blocks at that corner, with a transistor read of a 1 and a 0 written into the same column
-at cycle timing. The ideal charge sharing with the measured Cb/Cs overstates the 1 by 39 to
-127 mV and the 0 by 29 to 56 mV, which the five-level table removes (`doc/datasheet.rst`,
-Behavioural model).
+at cycle timing, and with a check read of eight stored levels that are not points of the
+model's read table (two between the written 0 and VBLP, six between VBLP and the written 1);
+its figure is the largest error over both. The ideal charge sharing with the measured Cb/Cs
+overstates the 1 by 39 to 127 mV and the 0 by 29 to 56 mV, which the table of read signals
+removes (`doc/datasheet.rst`, Behavioural model).
 
 Each margin draw deducts the noise as the noise bench measures it: in one held read, the victim
 (column 7, its neighbours sensing) against a reference column that stores the same data
@@ -206,7 +208,7 @@ its run folder in the run of 8bbb80b.
 | `make bump` | the bump-up bench at `CORNER` |
 | `make layout` | draws the mat into `build/gds/mat.gds` and prints the cell and mat sizes |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (outside CI) |
-| `make model-check CORNER=tt` | the model bench at one corner: the model's parameters from the blocks, the model against a transistor read of written cells |
+| `make model-check CORNER=tt` | the model bench at one corner: the model's parameters from the blocks, the model against transistor reads of written cells and of levels between its table's points |
 | `make logic` | the sequencer's self-checking bench and reset test around the model, in Icarus |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, with its timing, checks and power |
 | `make plots` | the datasheet's plots from the last `signoff run` and the drawn mat |
