@@ -345,4 +345,4 @@ Model read signal between table points
    slope falls from about 385 to 253 mV/V, and the model drew one straight line across it.
    Fix, the first attempt: table points at a third and two thirds of the way from VBLP to the
    written 1. The largest check-read error became 1.63 mV at ff_hot and at most 2.03 mV at
-   any corner (one ``signoff sim`` run a corner, on the code of the commit after 4b0bb70).
+   any corner (one ``signoff sim`` run a corner, on the code of commit 27a11cd).
