@@ -487,54 +487,62 @@ a table point (0.1 and 0.325 V, and 0.15, 0.25, 0.45, 0.55, 0.75 and 0.85 of the
 to the written 1), which the model's bench places in row 2 and reads. The row takes the largest
 error over the written cells and the check levels.
 
-.. list-table:: Model bench, the CI run of commit a32da3a on 2026-12-21 (extracted mat, schematic blocks)
+.. list-table:: Model bench, the CI run of commit da2e293 on 2026-12-22 (extracted mat, schematic blocks)
    :header-rows: 1
 
    * - corner
-     - 1: model / transistor / ideal (mV)
-     - 0: model / transistor / ideal (mV)
+     - written 1: model / transistor / ideal (mV)
+     - written 0: model / transistor / ideal (mV)
+     - check levels, largest error (mV)
      - err_mv (limit 10)
      - written 1 (V)
      - Cb/Cs
      - sigma_os (mV)
    * - tt
-     - 151.5 / 150.0 / 230.5
+     - 151.7 / 150.0 / 230.5
      - -214.8 / -212.1 / -255.0
-     - 2.70
+     - 1.40
+     - 2.71
      - 0.891
      - 0.914
      - 7.51
    * - ss_cold
      - 104.0 / 103.0 / 141.7
      - -227.1 / -220.6 / -249.5
-     - 6.45
+     - 1.68
+     - 6.46
      - 0.724
      - 0.933
      - 6.36
    * - ff_hot
-     - 197.5 / 194.0 / 320.9
-     - -204.2 / -201.5 / -257.8
-     - 3.48
+     - 197.8 / 194.0 / 320.9
+     - -204.3 / -201.5 / -257.8
+     - 1.63
+     - 3.77
      - 1.063
      - 0.910
      - 7.23
    * - sf
-     - 135.5 / 134.8 / 182.3
+     - 135.6 / 134.8 / 182.3
      - -223.3 / -218.5 / -250.2
-     - 4.84
+     - 1.33
+     - 4.85
      - 0.803
      - 0.936
      - 9.48
    * - fs
-     - 90.9 / 90.1 / 148.4
+     - 91.0 / 90.1 / 148.4
      - -206.8 / -208.9 / -250.1
-     - 2.12
+     - 2.03
+     - 2.11
      - 0.736
      - 0.930
      - 6.94
 
-The ideal sharing overstates a stored 1 by 39 to 127 mV and a stored 0 by 29 to 56 mV, so no
-single Cb/Cs fits both. The bank's sigma_os (6.4 to 9.5 mV) is a coarse figure from 32
+The written cells set err_mv at every corner. The check levels' largest error, 2.03 mV, is at
+fs, where 0.325 V reads -48.48 mV in the model against -46.45 mV; above VBLP no check level is
+off by more than 1.63 mV (ff_hot). The ideal sharing overstates a stored 1 by 39 to 127 mV and
+a stored 0 by 29 to 56 mV, so no single Cb/Cs fits both. The bank's sigma_os (6.4 to 9.5 mV) is a coarse figure from 32
 instances; the offset row's 100 draws give 5.54 mV at ss, -40 C. The bank's 9.5 mV at sf is
 listed as an open finding (``signoff/pending``). The written 1 is lower than with the former
 timer at every corner, most at the fast ones (0.891 against 0.933 V at tt, 1.063 against
@@ -545,7 +553,8 @@ The stretch row's Monte Carlo (``scripts/model_mc.py``) takes the same parameter
 reads the model 1,000 times with fixed seeds. Each draw writes a checkerboard, holds every row 10 us (the
 refresh interval), draws every column's offset and every write's level from their spreads,
 and reads the words back. No read failed in 1,000 draws at tt, ss_cold, ff_hot and sf
-(``model_mc`` stretch row, the CI run of commit a32da3a on 2026-12-21). At fs the bank of
+(``model_mc`` stretch row, the CI runs of commits a32da3a on 2026-12-21 and da2e293 on
+2026-12-22, the second on the eight-point read table). At fs the bank of
 sense amplifiers gives no sigma_os at 1.5 V, so the row has no figure there; it is listed in
 ``signoff/pending``.
 
@@ -812,7 +821,7 @@ Curves
    :width: 70 %
 
 The read signal against the stored level at the sensing instant, from the model bench's
-block reads, with the ideal sharing beside it. Block reads at ss, -40 C, tt and ff, 85 C (model bench, the CI run of commit a32da3a on 2026-12-21).
+block reads, with the ideal sharing beside it. Block reads at ss, -40 C, tt and ff, 85 C (model bench, the CI run of commit da2e293 on 2026-12-22).
 
 .. image:: margin_draws.png
    :width: 70 %

@@ -46,7 +46,9 @@ stages, and each enable is the window between two of its taps.
 Unless a row says otherwise, every figure is from the `.ci/run` of commit a32da3a in a fresh
 clone on 2026-12-21 (`signoff run signoff/fringe_shield.toml` and `signoff run
 signoff/mat.toml`). The `.ci/run` of commits f155ef4 and 8bbb80b, whose changes since
-a32da3a are documents and comments only, gave every row the same figure. The source column says what was simulated: "extracted mat" means the drawn
+a32da3a are documents and comments only, gave every row the same figure. The `.ci/run` of
+commit da2e293 in a fresh clone on 2026-12-22, which changed the model bench, gave every other
+row the same figure; the model row's figures are from it. The source column says what was simulated: "extracted mat" means the drawn
 mat (`layout/mat.py`), extracted by Magic with its capacitance, in place of the array, with the
 schematic netlists of the other blocks (`cells/`), the estimated wire loads of the sense row
 (`top/column.spice`) and of every control net (`top/core.spice`, `cells/row_decoder.spice`), and
@@ -67,7 +69,7 @@ which is a row.
 | retention of a stored 1, bit line at 0 V | ≥ 20 us | 1449 us | ff, 85 °C, 1.62 V (1.98 V: 2776 us) | see the stretch row | extracted mat | met |
 | bump-up margin, 1.62 V to 1.98 V | ≥ 30 mV | 87.1 mV | ff_hot (ss_cold 96.1, sf 88.6, fs 94.6) | 90.9 mV | extracted mat | met |
 | energy of a row cycle | ≤ 3 pJ | 2.794 pJ | tt, the refresh of row 0 after row 15 (row 8 after row 7: 2.784); mean of the 16 steps 2.681 pJ | 2.794 pJ | extracted mat | met, 6.9 % inside |
-| model against transistors | ≤ 10 mV | 6.45 mV | ss_cold (tt 2.70, ff_hot 3.48, sf 4.84, fs 2.12) | 2.70 mV | model against extracted mat | met |
+| model against transistors | ≤ 10 mV | 6.46 mV | ss_cold, a written 0 (tt 2.71, ff_hot 3.77, sf 4.85, fs 2.11; levels between table points at most 2.03 mV, fs); CI run of da2e293 | 2.71 mV | model against extracted mat | met |
 | sequencer bench | 0 failures | 0 | Icarus, around the model | 0 | model, `rtl/sequencer.sv` | met |
 | reset test | 0 unknown outputs | 0 | Icarus | 0 | model, `rtl/sequencer.sv` | met |
 | sequencer slack | ≥ 0 ns | 0.049 ns | setup at ss_n40C_1v60, 5 % derate (hold 0.774; ff_n40C_1v95: setup 0.684, hold 0.263) | – | routed sequencer | met |
@@ -121,7 +123,8 @@ The model row compares the behavioural model, on parameters that the model bench
 the blocks at that corner, with a transistor read of a 1 and a 0 written into the same column
 at cycle timing, and with a check read of eight stored levels that are not points of the
 model's read table (two between the written 0 and VBLP, six between VBLP and the written 1);
-its figure is the largest error over both. The ideal charge sharing with the measured Cb/Cs
+its figure is the largest error over both. In the CI run of da2e293 the written cells set it at
+every corner, and no level between table points is off by more than 2.03 mV (fs). The ideal charge sharing with the measured Cb/Cs
 overstates the 1 by 39 to 127 mV and the 0 by 29 to 56 mV, which the table of read signals
 removes (`doc/datasheet.rst`, Behavioural model).
 
@@ -149,7 +152,7 @@ drawn geometry.
 | fault | patch | caught by | effect in the CI run |
 |---|---|---|---|
 | the sense amplifier's second pair device entered with its fingers turned round | `tests/faults/pair_fingers_turned.patch` | `offset_mean` row | mean of 100 draws −9.46 mV at −40 °C and −15.95 mV at 85 °C, against ±2 mV |
-| the precharge's equalizer halves and its tie entered at l=1, the length of the timer's starvers | `tests/faults/precharge_long_channel.patch` | `model` row | the lines are still off VBLP when a read follows a write: err_mv 221 mV at fs (a written 1 read as −107.7 mV) and 19.3 mV at ss_cold; 3.3 to 7.1 mV at tt, ff_hot and sf |
+| the precharge's equalizer halves and its tie entered at l=1, the length of the timer's starvers | `tests/faults/precharge_long_channel.patch` | `model` row | the lines are still off VBLP when a read follows a write: err_mv 221.5 mV at fs (a written 1 read as −107.7 mV) and 19.4 mV at ss_cold; 3.3 to 7.1 mV at tt, ff_hot and sf (CI run of da2e293) |
 | an idle-cycle REF lost while others are owed (the owed count decremented whenever any are owed) | `tests/faults/owed_request_dropped.patch` | `sequencer` row | 6 failures: refreshes owed but never started |
 | the shields drawn but never tied to VSS | `tests/faults/shield_open.patch` | `coupling` row of `signoff/mat.toml` | coupling 0.0002 % to 2.91 % at tt (2.84 % ss_cold, 3.01 % ff_hot, CI run of aed7146); at tt, one `signoff sim` run each: noise 1.83 to 10.15 mV, margin 142.65 to 133.16 mV |
 
@@ -171,33 +174,32 @@ Two commands set everything up; each installs the pinned Python packages of
     make test               # builds, runs the pytest cases, then signoff run on every configuration
 
 `.ci/run` installs any missing system tool from apt and runs `make test`. Its run of commit
-8bbb80b in a fresh clone on 8 cores (2026-12-21), timed with `/usr/bin/time`, took 27.9 minutes
-wall and 159.5 CPU-minutes (156.4 user, 3.2 system), and ended in SIGNOFF PASS for both
-configurations with the same figures as the run of a32da3a; no single simulation took over
-9.7 minutes. The run of f155ef4 (the same benches, in the same session) took 22.3 minutes and
-124.9 CPU-minutes; that of a32da3a, in an earlier session, 27.1 minutes and 153.2 CPU-minutes.
-CPU-minutes of a bench below are the sum of its runs' wall times, each run on one core, from
-its run folder in the run of 8bbb80b.
+da2e293 in a fresh clone on 8 cores (2026-12-22), timed with `/usr/bin/time` with an empty HOME,
+took 23.2 minutes wall and 132.4 CPU-minutes (127.6 user, 4.9 system), and ended in SIGNOFF
+PASS for both configurations; no single simulation took over 8.1 minutes. The runs of 8bbb80b
+and a32da3a, in earlier sessions, took 27.9 and 27.1 minutes wall and 159.5 and 153.2
+CPU-minutes. CPU-minutes of a bench below are the sum of its runs' wall times, each run on one
+core, taken in its run folder from its command file to its last file, in the run of da2e293.
 
 | bench | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| margin | 80 draws | 54.0 | 0.9 |
-| function (co-simulated, every word, both patterns) | 5 corners | 39.3 | 8.3 |
-| access (co-simulated, 18 cycles) | 1 | 9.7 | 9.7 |
-| model_check | 5 corners | 8.9 | 1.9 |
-| model_mc | 5 corners | 7.6 | 1.8 |
-| energy (co-simulated, 37 cycles) | 1 | 5.6 | 5.6 |
-| offset | 200 draws | 5.3 | 0.0 |
-| bump | 5 corners | 5.1 | 1.2 |
-| noise | 5 corners | 3.4 | 0.8 |
-| flow (OpenROAD, two threads) | 1 | 1.8 wall, on two threads | 1.8 |
-| idle | 5 corners | 1.4 | 0.3 |
-| retention (hold and read decks) | 3 | 0.8 | 0.3 |
+| margin | 80 draws | 45.9 | 0.8 |
+| function (co-simulated, every word, both patterns) | 5 corners | 27.9 | 5.9 |
+| model_check | 5 corners | 9.2 | 2.8 |
+| access (co-simulated, 18 cycles) | 1 | 8.1 | 8.1 |
+| model_mc | 5 corners | 7.4 | 2.0 |
+| offset | 200 draws | 5.0 | 0.0 |
+| energy (co-simulated, 37 cycles) | 1 | 4.8 | 4.8 |
+| bump | 5 corners | 4.2 | 0.9 |
+| noise | 5 corners | 3.0 | 0.7 |
+| flow (OpenROAD, two threads) | 1 | 1.5 wall, on two threads | 1.5 |
+| idle | 5 corners | 1.3 | 0.3 |
+| retention (hold and read decks) | 3 | 0.7 | 0.3 |
 | logic (Icarus) | 1 | 0.1 | 0.1 |
-| circuit fault on the offset row, 200 draws | 200 | 6.1 | 0.0 |
-| circuit fault on the model row, with its mat extraction | 5 corners | 8.8 | 2.2 |
+| circuit fault on the offset row, 200 draws | 200 | 4.3 | 0.0 |
+| circuit fault on the model row | 5 corners | 7.6 | 1.9 |
 | logic fault on the sequencer row | 1 | 0.1 | 0.1 |
-| pytest | 349 cases | 0.9 | – |
+| pytest | 362 cases | 0.8 | – |
 
 ## Commands
 
