@@ -48,8 +48,8 @@ ACCESS_STOP_NS = 5.5
 LOWEST_SUPPLY = 1.62
 
 # table reads: stored level of each measured column of row 0. Between vblp and the written 1 the signal is not
-# straight in the level (at ff_hot its slope falls from about 385 to 253 mV/V), so points lie there on a fixed grid,
-# GRID of the way from vblp to the written 1.
+# straight in the level (at ff_hot its slope falls from about 385 to 253 mV/V, check read of this bench in the CI run
+# of commit da2e293), so points lie there on a fixed grid, GRID of the way from vblp to the written 1.
 TABLE_LEVELS = ("written0", "zero", "low", "vblp", "third", "two_thirds", "written", "bumped")
 TABLE_COLUMNS = {"written0": 5, "third": 6, "zero": 10, "low": 9, "vblp": 11, "two_thirds": 8, "written": VICTIM,
                  "bumped": 12}
